@@ -1,0 +1,70 @@
+# kalmod - make targets of the specification (see README).
+#   make sim CORNER=typ|slow|fast TEMP=-40..105 VDD=1.08..1.32   whole modulator (bench power)
+#   make cal SEED=N                                             calibration, mismatch draw N (2 samples)
+#   make logic                                                  the calibration logic's own bench
+#   make test                                                   input cases + the whole sign-off run
+#   make layout | make pex | make model                         not built yet (exit non-zero)
+SHELL   := /bin/bash
+CONFIG  := signoff/kalmod.toml
+CORNER  ?= typ
+TEMP    ?= 27
+VDD     ?= 1.2
+SEED    ?= 1
+JOBS    ?= $(shell nproc)
+
+.PHONY: sim cal logic test cases signoff pending layout pex model clean
+
+# Inputs are checked when make reads this file, before any run starts or any folder is emptied, so
+# that bad input gives one line and a non-zero exit and loses nothing.
+ifneq ($(filter sim,$(MAKECMDGOALS)),)
+  SIM_CORNER := $(shell scripts/args.sh sim '$(CORNER)' '$(TEMP)' '$(VDD)' 2>&1)
+  ifneq ($(.SHELLSTATUS),0)
+    $(error $(SIM_CORNER))
+  endif
+endif
+ifneq ($(filter cal,$(MAKECMDGOALS)),)
+  CAL_CHECK := $(shell scripts/args.sh cal '$(SEED)' 2>&1)
+  ifneq ($(.SHELLSTATUS),0)
+    $(error $(CAL_CHECK))
+  endif
+endif
+ifneq ($(filter layout pex,$(MAKECMDGOALS)),)
+  $(error kalmod: 'make layout' and 'make pex' are not built yet: lo_mixer is not drawn (signoff/pending lists it))
+endif
+ifneq ($(filter model,$(MAKECMDGOALS)),)
+  $(error kalmod: 'make model' is not built yet: the real-number model is later work (signoff/pending lists it))
+endif
+
+sim:
+	@signoff sim $(CONFIG) power --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD) \
+	   --out build/sim/$(CORNER)_$(TEMP)_$(VDD) -j 1
+
+cal:
+	@signoff sim $(CONFIG) cal --corner typ --samples 2 --seed $(SEED) \
+	   --out build/cal_seed_$(SEED) -j 2
+
+logic:
+	@bash tb/run_logic.sh
+
+cases:
+	@bash scripts/run_cases.sh
+
+# The whole check: the input cases, then every sign-off check; the pending list is printed last,
+# whatever came before. It fails if a case fails (listed misses aside) or signoff says FAIL or ERROR.
+test:
+	@rc=0; bash scripts/run_cases.sh || rc=1; \
+	 signoff run $(CONFIG) -j $(JOBS) || rc=1; \
+	 $(MAKE) -s pending; exit $$rc
+
+signoff:
+	@signoff run $(CONFIG) -j $(JOBS)
+
+pending:
+	@echo "---- signoff/pending: rows not met yet, and parts not built yet ----"
+	@cat signoff/pending
+
+layout pex model:
+	@false
+
+clean:
+	rm -rf build

@@ -1,0 +1,340 @@
+kalmod ssb: wanted-sideband loss and image of the LO generator and mixer (rows sideband_loss, image)
+* Ideal I/Q sources at the nx nodes drive the mixer inputs through RP20 and CP (architecture section 2),
+* lo_mixer runs from a 2.8 GHz differential clock into 1 pF per RF side. Upper sideband: I = cos, Q = -sin
+* at 14 MHz, 0.25 Vrms differential at the mixer input (the sources are scaled through the loaded pole;
+* vin_vrms prints the level measured there). en rises at ten, so the LO start is in the run.
+* Figures (phasors by integration over whole 14 MHz periods after settling; 1.4 GHz = 100 x 14 MHz):
+*   loss_db    wanted sideband (1.414 GHz) of v(rfp)-v(rfn) against the mean differential I/Q input
+*              amplitude; positive = loss; ideal 25 % voltage sampling: 0.91 dB
+*   image_dbc  1.386 GHz against 1.414 GHz
+*   k          load factor: |14 MHz current into the mixer's ip| / |G (v(ip) - v(qn))|, G = 2 fLO CL
+*   vgs_max_v  largest |VGS|, |VGD| of any mixer switch and gate-bias device over the whole run
+*   overlap_ps longest time two neighbouring switches both conduct, with both inputs at a crest
+*              (vcm +/- 0.2 V, +/- 0.35 V); conduction: channel below 1 kohm (10 uA at 10 mV), from a
+*              DC sweep of a probe switch at each crest level (second review)
+*   also: cond_wmax_ps / cond_wmin_ps (widest / narrowest conduction window over the crests),
+*   lo_width_ps (gate width at half swing), skew_ps (largest deviation of a phase step from T/4),
+*   edge_ps (slowest 10-90 % gate edge), gate_low_v / gate_high_v, core_mw (vdd power of lo_mixer)
+.include cells/lo_mixer.spice
+
+.param vcm=0.42 rp=45 cp=200p cl=1p flo=1.4e9 fbb=14e6 vin_rms=0.25 kest=1.15
+.param fclk={2*flo} gmx={2*flo*cl}
+* source amplitude through the loaded pole (per side: 1 + RP (jw CP + k G (1 + j)), port equivalent;
+* kest: the k this bench measures at typ)
+.param hx={1 + rp*kest*gmx} hy={rp*(2*3.14159265*fbb*cp + kest*gmx)} hmag={sqrt(hx*hx + hy*hy)}
+.param asrc={sqrt(2)*vin_rms*hmag/2}
+.param ten=2n tm1=60n nper=1 tstop={tm1 + nper/fbb}
+.csparam tstop={tstop} tm1={tm1} fbb={fbb} flo={flo} gmx={gmx} vddv={vdd}
+
+vdd vdd 0 {vdd}
+vcm vcm 0 {vcm}
+* 2.8 GHz differential bench clock, 20 ps edges
+vckp clkp 0 pulse(0 {vdd} 0 20p 20p {0.5/fclk - 20p} {1/fclk})
+vckn clkn 0 pulse(0 {vdd} {0.5/fclk} 20p 20p {0.5/fclk - 20p} {1/fclk})
+ven en 0 pwl(0 0 {ten} 0 {ten + 50p} {vdd})
+
+* I = cos, Q = -sin at the nx nodes (phase in degrees)
+vnip nxip 0 sin({vcm} {asrc} {fbb} 0 0 90)
+vnin nxin 0 sin({vcm} {asrc} {fbb} 0 0 270)
+vnqp nxqp 0 sin({vcm} {asrc} {fbb} 0 0 180)
+vnqn nxqn 0 sin({vcm} {asrc} {fbb} 0 0 0)
+rpip nxip ip {rp}
+rpin nxin in {rp}
+rpqp nxqp qp {rp}
+rpqn nxqn qn {rp}
+cpi ip in {cp/2}
+cpq qp qn {cp/2}
+* current probe into the mixer's ip
+vmip ip mip 0
+
+xdut mip in qp qn clkp clkn en vcm rfp rfn vdd 0 lo_mixer
+clp rfp 0 {cl}
+cln rfn 0 {cl}
+
+* probe switches for the conduction threshold at the crest levels (DC sweep only; gates at vgpr)
+vgpr gpr 0 0
+vs1 s1 0 {vcm-0.35}
+vs2 s2 0 {vcm-0.2}
+vs3 s3 0 {vcm+0.2}
+vs4 s4 0 {vcm+0.35}
+vd1 d1 s1 10m
+vd2 d2 s2 10m
+vd3 d3 s3 10m
+vd4 d4 s4 10m
+xpr1 d1 gpr s1 0 sg13_lv_nmos w=48u l=0.13u ng=24
+xpr2 d2 gpr s2 0 sg13_lv_nmos w=48u l=0.13u ng=24
+xpr3 d3 gpr s3 0 sg13_lv_nmos w=48u l=0.13u ng=24
+xpr4 d4 gpr s4 0 sg13_lv_nmos w=48u l=0.13u ng=24
+
+.option method=gear reltol=1e-3
+.save v(ip) v(in) v(qp) v(qn) v(rfp) v(rfn) i(vmip) i(vdd) v(en)
+.save v(xdut.xmx.g0) v(xdut.xmx.g1) v(xdut.xmx.g2) v(xdut.xmx.g3)
+.save v(xdut.xmx.vb) v(xdut.xmx.enb) v(xdut.xmx.vrep) v(vcm)
+.save i(vd1) i(vd2) i(vd3) i(vd4)
+
+.control
+set num_threads=1
+let bad = 0
+
+* ---- conduction threshold (absolute gate voltage) at each crest level ----
+dc vgpr 0.2 1.7 5m
+let vth = vector(4)
+let k = 0
+foreach pr vd1 vd2 vd3 vd4
+  let vtx = -1e9
+  meas dc vtx when i($pr)=-10u
+  if vtx < -1e8
+    let bad = bad + 1
+  end
+  let vth[k] = vtx
+  let k = k + 1
+end
+let vthr = vth
+
+* ---- transient ----
+tran 5p $&tstop 0 5p
+let tm1 = const.tm1
+let tstop = const.tstop
+let fbb = const.fbb
+let flo = const.flo
+let gmx = const.gmx
+let vdd = const.vddv
+let tw = tstop - tm1
+let vthr = dc1.vthr
+
+* phasors: X = (2/Tw) * integral x exp(-j 2 pi f t)
+let vrf = v(rfp) - v(rfn)
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+let ui = v(ip) - v(qn)
+let imx = i(vmip)
+let cw = cos(2*pi*(flo+fbb)*time)
+let sw = sin(2*pi*(flo+fbb)*time)
+let cm = cos(2*pi*(flo-fbb)*time)
+let sm = sin(2*pi*(flo-fbb)*time)
+let cb = cos(2*pi*fbb*time)
+let sb = sin(2*pi*fbb*time)
+let x1 = vrf*cw
+let x2 = vrf*sw
+let x3 = vrf*cm
+let x4 = vrf*sm
+let x5 = vi*cb
+let x6 = vi*sb
+let x7 = vq*cb
+let x8 = vq*sb
+let x9 = imx*cb
+let x10 = imx*sb
+let x11 = ui*cb
+let x12 = ui*sb
+let pw = -i(vdd)*vdd
+let ph = vector(13)
+let jj = 1
+while jj le 12
+  let r = -1e30
+  meas tran r integ x$&jj from=$&tm1 to=$&tstop
+  if r < -1e29
+    let bad = bad + 1
+  end
+  let ph[jj] = r
+  let jj = jj + 1
+end
+let pavg = -1
+meas tran pavg avg pw from=$&tm1 to=$&tstop
+if pavg < 0
+  let bad = bad + 1
+end
+let aw = 2/tw*sqrt(ph[1]^2 + ph[2]^2)
+let am = 2/tw*sqrt(ph[3]^2 + ph[4]^2)
+let ai = 2/tw*sqrt(ph[5]^2 + ph[6]^2)
+let aq = 2/tw*sqrt(ph[7]^2 + ph[8]^2)
+let aim = 2/tw*sqrt(ph[9]^2 + ph[10]^2)
+let aui = 2/tw*sqrt(ph[11]^2 + ph[12]^2)
+let ain = (ai + aq)/2
+let vin_vrms = ain/sqrt(2)
+let loss_db = 20*log10(ain/aw)
+let image_dbc = 20*log10(am/aw)
+let kload = aim/(gmx*aui)
+let core_mw = pavg*1e3
+
+* ---- largest |VGS|, |VGD| over the whole run: switches (gate g0..g3 to their inputs and the RF
+* nodes), the bias clamp and the replica ----
+let gl = vector(20)
+let gl[0] = vecmax(abs(v(xdut.xmx.g0) - v(ip)))
+let gl[1] = vecmax(abs(v(xdut.xmx.g0) - v(in)))
+let gl[2] = vecmax(abs(v(xdut.xmx.g1) - v(qp)))
+let gl[3] = vecmax(abs(v(xdut.xmx.g1) - v(qn)))
+let gl[4] = vecmax(abs(v(xdut.xmx.g2) - v(ip)))
+let gl[5] = vecmax(abs(v(xdut.xmx.g2) - v(in)))
+let gl[6] = vecmax(abs(v(xdut.xmx.g3) - v(qp)))
+let gl[7] = vecmax(abs(v(xdut.xmx.g3) - v(qn)))
+let gl[8] = vecmax(abs(v(xdut.xmx.g0) - v(rfp)))
+let gl[9] = vecmax(abs(v(xdut.xmx.g0) - v(rfn)))
+let gl[10] = vecmax(abs(v(xdut.xmx.g1) - v(rfp)))
+let gl[11] = vecmax(abs(v(xdut.xmx.g1) - v(rfn)))
+let gl[12] = vecmax(abs(v(xdut.xmx.g2) - v(rfp)))
+let gl[13] = vecmax(abs(v(xdut.xmx.g2) - v(rfn)))
+let gl[14] = vecmax(abs(v(xdut.xmx.g3) - v(rfp)))
+let gl[15] = vecmax(abs(v(xdut.xmx.g3) - v(rfn)))
+let gl[16] = vecmax(abs(v(xdut.xmx.enb)))
+let gl[17] = vecmax(abs(v(xdut.xmx.enb) - v(xdut.xmx.vb)))
+let gl[18] = vecmax(abs(v(xdut.xmx.vrep) - v(vcm)))
+let gl[19] = 0
+let vgs_max_v = vecmax(gl)
+
+* ---- gate timing over the last two LO periods ----
+let tref = tstop - 3/flo
+let glo = 1e9
+let ghi = -1e9
+let gmid = vector(4)
+let k = 0
+foreach g g0 g1 g2 g3
+  let a = -1e9
+  let b = 1e9
+  meas tran a max v(xdut.xmx.$g) from=$&tref to=$&tstop
+  meas tran b min v(xdut.xmx.$g) from=$&tref to=$&tstop
+  if a < -1e8
+    let bad = bad + 1
+  end
+  if b > 1e8
+    let bad = bad + 1
+  end
+  let gmid[k] = (a + b)/2
+  if a > ghi
+    let ghi = a
+  end
+  if b < glo
+    let glo = b
+  end
+  let k = k + 1
+end
+let gate_high_v = ghi
+let gate_low_v = glo
+
+* crossing times at a level: rise of g0 after tref, then g1, g2, g3, g0 in turn; each fall after its rise
+* level set 0: half swing; 1..4: conduction at the crests
+let tr = vector(5)
+let tf = vector(5)
+let wmax = 0
+let wmin = 1
+let ovl = -1
+let skew = 0
+let lw = 0
+let lev = 0
+while lev le 4
+  let ii = 0
+  let tst = tref
+  foreach g g0 g1 g2 g3 g0
+    if lev eq 0
+      let lv = gmid[0]
+    else
+      let lv = vthr[lev - 1]
+    end
+    let t1 = -1
+    let t2 = -1
+    if lv >= ghi
+*     never conducts at this crest: an empty window at the next LO edge
+      let t1 = tst + 0.25/flo
+      let t2 = t1
+    else
+      if lv <= glo
+*       conducts throughout: the window spans the whole period
+        let t1 = tst + 0.25/flo
+        let t2 = t1 + 1/flo
+      else
+        meas tran t1 when v(xdut.xmx.$g)=$&lv rise=1 td=$&tst
+        if t1 > 0
+          meas tran t2 when v(xdut.xmx.$g)=$&lv fall=1 td=$&t1
+        end
+      end
+    end
+    if t2 < 0
+      let bad = bad + 1
+    end
+    let tr[ii] = t1
+    let tf[ii] = t2
+    let tst = t1
+    let ii = ii + 1
+  end
+  let ii = 0
+  while ii le 3
+    let w = tf[ii] - tr[ii]
+    let o = tf[ii] - tr[ii+1]
+    if lev eq 0
+      if w > lw
+        let lw = w
+      end
+      let sk = abs(tr[ii+1] - tr[ii] - 0.25/flo)
+      if sk > skew
+        let skew = sk
+      end
+    else
+      if w > wmax
+        let wmax = w
+      end
+      if w < wmin
+        let wmin = w
+      end
+      if lev < 3
+        if o > ovl
+          let ovl = o
+        end
+      end
+    end
+    let ii = ii + 1
+  end
+  let lev = lev + 1
+end
+if ovl < 0
+  let ovl = 0
+end
+let overlap_ps = ovl*1e12
+let cond_wmax_ps = wmax*1e12
+let cond_wmin_ps = wmin*1e12
+let lo_width_ps = lw*1e12
+let skew_ps = skew*1e12
+
+* 10-90 % edges of the four gates
+let edge = 0
+foreach g g0 g1 g2 g3
+  let a = -1
+  let b = -1
+  let c = -1
+  let d = -1
+  let l1 = glo + 0.1*(ghi - glo)
+  let l9 = glo + 0.9*(ghi - glo)
+  meas tran a when v(xdut.xmx.$g)=$&l1 rise=1 td=$&tref
+  meas tran b when v(xdut.xmx.$g)=$&l9 rise=1 td=$&tref
+  meas tran c when v(xdut.xmx.$g)=$&l9 fall=1 td=$&b
+  meas tran d when v(xdut.xmx.$g)=$&l1 fall=1 td=$&c
+  if d < 0
+    let bad = bad + 1
+  end
+  if b - a > edge
+    let edge = b - a
+  end
+  if d - c > edge
+    let edge = d - c
+  end
+end
+let edge_ps = edge*1e12
+
+if bad eq 0
+  echo "vin_vrms = $&vin_vrms"
+  echo "loss_db = $&loss_db"
+  echo "image_dbc = $&image_dbc"
+  echo "k = $&kload"
+  echo "vgs_max_v = $&vgs_max_v"
+  echo "overlap_ps = $&overlap_ps"
+  echo "cond_wmax_ps = $&cond_wmax_ps"
+  echo "cond_wmin_ps = $&cond_wmin_ps"
+  echo "lo_width_ps = $&lo_width_ps"
+  echo "skew_ps = $&skew_ps"
+  echo "edge_ps = $&edge_ps"
+  echo "gate_low_v = $&gate_low_v"
+  echo "gate_high_v = $&gate_high_v"
+  echo "core_mw = $&core_mw"
+else
+  echo "ssb: $&bad measures failed, no figures"
+end
+.endc
+.end
