@@ -82,14 +82,15 @@ btq7 tq7 0 v = time < {trel/2} ? {vdd} : v(tq7r)
 .csparam vhalf={vdd/2}
 .option method=gear reltol=1e-3 xtrtol=7
 * accuracy: against reltol 1e-5 / 1 ns steps, a 44 mV trim step read >= 250 ns after it is within
-* 0.05 mV (5 ns steps, reltol 1e-3); xtrtol=7 keeps ngspice's usual truncation tolerance, which
-* XSPICE would otherwise cut to 1 (7x more steps)
+* 0.05 mV with 5 ns steps and reltol 1e-3; 3 ns steps here: with 5 ns a rejected step after a clock
+* event made d_cosim report "time reversal". xtrtol=7 keeps ngspice's usual truncation tolerance,
+* which XSPICE would otherwise cut to 1 (7x more steps)
 .save v(cpip) v(cpin) v(cpqp) v(cpqn) v(rst_n) v(cal_meas) v(cal_done) v(cal_err) v(strobe) v(en)
 + v(ti7) v(ti6) v(ti5) v(ti4) v(ti3) v(ti2) v(ti1) v(ti0) v(tq7) v(tq6) v(tq5) v(tq4) v(tq3) v(tq2) v(tq1) v(tq0)
 .control
 set num_threads=1
 shell iverilog -g2012 -P kalmod_cosim.N_SETTLE=7 -P kalmod_cosim.N_SETTLE_LSB=5 -P kalmod_cosim.N_END=10 -P kalmod_cosim.N_MEAS=4 -o kalmod_cosim.vvp $ROOT/rtl/kalmod_cal.sv $ROOT/rtl/kalmod_cosim.sv
-tran 5n 5.5u
+tran 3n 5.5u
 let vh = vhalf
 * sentinels: a failed measure keeps the value it had
 let t_rel = -1

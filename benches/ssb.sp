@@ -14,7 +14,9 @@ kalmod ssb: wanted-sideband loss and image of the LO generator and mixer (rows s
 *              DC sweep of a probe switch at each crest level (second review)
 *   also: cond_wmax_ps / cond_wmin_ps (widest / narrowest conduction window over the crests),
 *   lo_width_ps (gate width at half swing), skew_ps (largest deviation of a phase step from T/4),
-*   edge_ps (slowest 10-90 % gate edge), gate_low_v / gate_high_v, core_mw (vdd power of lo_mixer)
+*   edge_ps (slowest 10-90 % gate edge), gate_low_v / gate_high_v, core_mw (vdd power of lo_mixer),
+*   ivcm_ua (DC current into the vcm pin at the operating point; gate leakage only)
+* Measures write to /dev/null, so only the figures print as name = number; each one is checked.
 .include cells/lo_mixer.spice
 
 .param vcm=0.42 rp=45 cp=200p cl=1p flo=1.4e9 fbb=14e6 vin_rms=0.25 kest=1.15
@@ -28,6 +30,9 @@ kalmod ssb: wanted-sideband loss and image of the LO generator and mixer (rows s
 
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
+* the bias cell's 10 uA branch (ib_mx), from a bench supply of its own so core_mw is lo_mixer's alone
+vddb vdd_b 0 {vdd}
+ib vdd_b ibias dc 10u
 * 2.8 GHz differential bench clock, 20 ps edges
 vckp clkp 0 pulse(0 {vdd} 0 20p 20p {0.5/fclk - 20p} {1/fclk})
 vckn clkn 0 pulse(0 {vdd} {0.5/fclk} 20p 20p {0.5/fclk - 20p} {1/fclk})
@@ -47,7 +52,7 @@ cpq qp qn {cp/2}
 * current probe into the mixer's ip
 vmip ip mip 0
 
-xdut mip in qp qn clkp clkn en vcm rfp rfn vdd 0 lo_mixer
+xdut mip in qp qn clkp clkn en vcm rfp rfn ibias vdd 0 lo_mixer
 clp rfp 0 {cl}
 cln rfn 0 {cl}
 
@@ -69,12 +74,16 @@ xpr4 d4 gpr s4 0 sg13_lv_nmos w=48u l=0.13u ng=24
 .option method=gear reltol=1e-3
 .save v(ip) v(in) v(qp) v(qn) v(rfp) v(rfn) i(vmip) i(vdd) v(en)
 .save v(xdut.xmx.g0) v(xdut.xmx.g1) v(xdut.xmx.g2) v(xdut.xmx.g3)
-.save v(xdut.xmx.vb) v(xdut.xmx.enb) v(xdut.xmx.vrep) v(vcm)
+.save v(xdut.xmx.vb) v(xdut.xmx.enb) v(xdut.xmx.vu) v(vcm) i(vcm)
 .save i(vd1) i(vd2) i(vd3) i(vd4)
 
 .control
 set num_threads=1
 let bad = 0
+
+* ---- DC current into vcm (the pin must see gate leakage only) ----
+op
+let ivcm_ua = -i(vcm)*1e6
 
 * ---- conduction threshold (absolute gate voltage) at each crest level ----
 dc vgpr 0.2 1.7 5m
@@ -82,7 +91,7 @@ let vth = vector(4)
 let k = 0
 foreach pr vd1 vd2 vd3 vd4
   let vtx = -1e9
-  meas dc vtx when i($pr)=-10u
+  meas dc vtx when i($pr)=-10u > /dev/null
   if vtx < -1e8
     let bad = bad + 1
   end
@@ -101,6 +110,7 @@ let gmx = const.gmx
 let vdd = const.vddv
 let tw = tstop - tm1
 let vthr = dc1.vthr
+let ivcm_ua = op1.ivcm_ua
 
 * phasors: X = (2/Tw) * integral x exp(-j 2 pi f t)
 let vrf = v(rfp) - v(rfn)
@@ -131,7 +141,7 @@ let ph = vector(13)
 let jj = 1
 while jj le 12
   let r = -1e30
-  meas tran r integ x$&jj from=$&tm1 to=$&tstop
+  meas tran r integ x$&jj from=$&tm1 to=$&tstop > /dev/null
   if r < -1e29
     let bad = bad + 1
   end
@@ -139,7 +149,7 @@ while jj le 12
   let jj = jj + 1
 end
 let pavg = -1
-meas tran pavg avg pw from=$&tm1 to=$&tstop
+meas tran pavg avg pw from=$&tm1 to=$&tstop > /dev/null
 if pavg < 0
   let bad = bad + 1
 end
@@ -177,7 +187,7 @@ let gl[14] = vecmax(abs(v(xdut.xmx.g3) - v(rfp)))
 let gl[15] = vecmax(abs(v(xdut.xmx.g3) - v(rfn)))
 let gl[16] = vecmax(abs(v(xdut.xmx.enb)))
 let gl[17] = vecmax(abs(v(xdut.xmx.enb) - v(xdut.xmx.vb)))
-let gl[18] = vecmax(abs(v(xdut.xmx.vrep) - v(vcm)))
+let gl[18] = vecmax(abs(v(xdut.xmx.vb) - v(xdut.xmx.vu)))
 let gl[19] = 0
 let vgs_max_v = vecmax(gl)
 
@@ -190,8 +200,8 @@ let k = 0
 foreach g g0 g1 g2 g3
   let a = -1e9
   let b = 1e9
-  meas tran a max v(xdut.xmx.$g) from=$&tref to=$&tstop
-  meas tran b min v(xdut.xmx.$g) from=$&tref to=$&tstop
+  meas tran a max v(xdut.xmx.$g) from=$&tref to=$&tstop > /dev/null
+  meas tran b min v(xdut.xmx.$g) from=$&tref to=$&tstop > /dev/null
   if a < -1e8
     let bad = bad + 1
   end
@@ -241,9 +251,9 @@ while lev le 4
         let t1 = tst + 0.25/flo
         let t2 = t1 + 1/flo
       else
-        meas tran t1 when v(xdut.xmx.$g)=$&lv rise=1 td=$&tst
+        meas tran t1 when v(xdut.xmx.$g)=$&lv rise=1 td=$&tst > /dev/null
         if t1 > 0
-          meas tran t2 when v(xdut.xmx.$g)=$&lv fall=1 td=$&t1
+          meas tran t2 when v(xdut.xmx.$g)=$&lv fall=1 td=$&t1 > /dev/null
         end
       end
     end
@@ -302,10 +312,10 @@ foreach g g0 g1 g2 g3
   let d = -1
   let l1 = glo + 0.1*(ghi - glo)
   let l9 = glo + 0.9*(ghi - glo)
-  meas tran a when v(xdut.xmx.$g)=$&l1 rise=1 td=$&tref
-  meas tran b when v(xdut.xmx.$g)=$&l9 rise=1 td=$&tref
-  meas tran c when v(xdut.xmx.$g)=$&l9 fall=1 td=$&b
-  meas tran d when v(xdut.xmx.$g)=$&l1 fall=1 td=$&c
+  meas tran a when v(xdut.xmx.$g)=$&l1 rise=1 td=$&tref > /dev/null
+  meas tran b when v(xdut.xmx.$g)=$&l9 rise=1 td=$&tref > /dev/null
+  meas tran c when v(xdut.xmx.$g)=$&l9 fall=1 td=$&b > /dev/null
+  meas tran d when v(xdut.xmx.$g)=$&l1 fall=1 td=$&c > /dev/null
   if d < 0
     let bad = bad + 1
   end
@@ -333,6 +343,7 @@ if bad eq 0
   echo "gate_low_v = $&gate_low_v"
   echo "gate_high_v = $&gate_high_v"
   echo "core_mw = $&core_mw"
+  echo "ivcm_ua = $&ivcm_ua"
 else
   echo "ssb: $&bad measures failed, no figures"
 end

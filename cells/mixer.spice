@@ -1,20 +1,22 @@
 * mixer — 25 % passive voltage-sampling quadrature mixer: 8 NMOS switches, AC-coupled gates
-* ports: ip in qp qn lo0 lo1 lo2 lo3 en vcm rfp rfn vdd vss
+* ports: ip in qp qn lo0 lo1 lo2 lo3 en vcm rfp rfn ibias vdd vss
 *   ip in qp qn  baseband inputs (the pole's CP nodes, 200 pF per side, common mode vcm)
 *   lo0..lo3     25 % LO phases from logen (0/vdd), each a quarter period after the one before
-*   en           0/vdd; en = 0 clamps the gate bias (and through it the gates) to vss (R6)
-*   vcm          0.42 V reference: the replica's source; takes its current: 0.11 mA at typ
-*                (0.01 mA slow_cold, 0.31 mA fast_hot): vcm must be able to sink it
+*   en           0/vdd; en = 0 clamps the gate bias (and through it the gates) to vss (R6) and turns
+*                the bias branches off
+*   vcm          0.40-0.45 V reference from the bias cell, high impedance: it reaches one PMOS gate of
+*                the bias OTA only (gate leakage, pA)
 *   rfp rfn      RF outputs into 1 pF per side
+*   ibias        10 uA sourced in by the bias cell's PMOS mirror (ib_mx), sunk here by an NMOS diode
 * phases (to rfp / to rfn): lo0 I+/I-, lo1 Q+/Q-, lo2 I-/I+, lo3 Q-/Q+
 * assumes: lo0..lo3 low while en = 0 (logen does it), so the coupling capacitors restart empty.
-* Gate levels: each gate averages vb = 0.58 (vcm + Vgs_rep), with the LO coupled on top (0.93 of the
-* driver swing): at typ 0.33 V low, 1.45 V high (slow_hot 0.33/1.35, fast_cold 0.33/1.51).
-* vb tracks a replica threshold above vcm, divided down so that at the -0.35 V input crest a switch
-* starts to conduct only ~17 % up the edge: neighbouring conduction windows stay apart at the crests
-* (second review), and at the +0.35 V crest the switches still conduct (~120 ps at typ).
+* Gate levels: each gate averages vb, with the LO coupled on top (0.93 of the driver swing): low level
+* vb - 1/4, high level vb + 3/4 of the coupled swing. vb = vcm - 0.30 V + Vgs of a replica switch
+* (body at vss) follows the switches' threshold one for one, so at the -0.35 V input crest a switch
+* starts to conduct 0.17-0.2 of the way up its gate edge at every corner: neighbouring conduction
+* windows stay apart at the crests (second review), and at the +0.35 V crest the switches still conduct.
 
-.subckt mixer ip in qp qn lo0 lo1 lo2 lo3 en vcm rfp rfn vdd vss
+.subckt mixer ip in qp qn lo0 lo1 lo2 lo3 en vcm rfp rfn ibias vdd vss
 
 * ---- the eight switches: separate instances, matched in pairs ----
 * 48 um / 0.13 um: 29 ohm at slow_hot (ss, 105 C) with the gate at its high level there (1.39 V) and
@@ -42,21 +44,33 @@ xrg1 vb g1 vss rhigh w=1u l=2.9u                       ; 4 kohm
 xrg2 vb g2 vss rhigh w=1u l=2.9u                       ; 4 kohm
 xrg3 vb g3 vss rhigh w=1u l=2.9u                       ; 4 kohm
 
-* ---- gate bias: replica threshold above vcm, divided, enabled by en ----
+* ---- gate bias: replica of the conduction threshold, level-shifted from vcm, enabled by en ----
+* vb = vu + Vgs_rep with vu = vcm - 0.30 V: the replica (switch fingers, body at vss, source near the
+* -0.35 V input crest) follows the switches' threshold one for one, so vb sits 0.05-0.09 V above the
+* switches' conduction level at that crest (L1) at every corner, and the gate low level
+* (vb - 1/4 of the coupled swing) stays 0.17-0.2 of the swing below L1 (second review).
+* vcm only reaches the OTA's PMOS gate (leakage): vu is held by the OTA loop, not by vcm.
 xien enb en vss vss sg13_lv_nmos w=0.5u l=0.13u        ; en inverter
 xiep enb en vdd vdd sg13_lv_pmos w=1u l=0.13u          ; en inverter
-* reference: 7-15 uA = (vdd - Vsg) / 65 kohm over the corners, off when en = 0
-xmpd pb pb vdd vdd sg13_lv_pmos w=2u l=0.5u            ; mirror diode, long for matching
-xrref pb nr vss rhigh w=1u l=47u                       ; 65 kohm: 10 uA at typ
-xmen nr en vss vss sg13_lv_nmos w=2u l=0.13u           ; opens the reference when en = 0
-xmpo pb en vdd vdd sg13_lv_pmos w=1u l=0.13u           ; turns the mirror hard off when en = 0
-xmps vrep pb vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12   ; 30x mirror: 200-500 uA into vrep over the corners
-* replica: switch fingers (2 um / 0.13 um) with the source at vcm and the body at vss like the switches
-xmrep vrep vrep vcm vss sg13_lv_nmos w=10u l=0.13u ng=5 ; 100-400 uA (whatever the divider leaves): moderate inversion, 1/gm < 1 kohm
-* divider to vss: vb = vrep * 0.58; Thevenin ~2.5 kohm with the replica, so the four gates (3.5 pF
-* through 4 kohm each) reach their bias with a ~12 ns time constant when en rises. It takes ~100 uA,
-* well below the mirror's current at slow_cold (the replica must never starve)
-xrda vrep vb vss rppd w=2u l=28.9u                     ; 3.8 kohm
-xrdb vb vss vss rppd w=2u l=39.6u                      ; 5.2 kohm
-xmcl vb enb vss vss sg13_lv_nmos w=10u l=0.13u ng=5    ; clamp: vb (and through the 4 kohm the gates) to vss at en = 0
+* 10 uA from the bias cell (ib_mx), terminated here; PMOS mirror for the bias branches
+xmbd ibias ibias vss vss sg13_lv_nmos w=4u l=2u         ; 10 uA diode terminating ib_mx, long L: matching, low DIBL
+* The bias runs while en = 0 too (40 uA, plus 120 uA into the clamp), so that vu and the OTA are settled
+* when en rises and only the four gates have to charge: vb reaches its level in ~20 ns
+xmbm pg ibias vss vss sg13_lv_nmos w=4u l=2u            ; 10 uA into the PMOS diode (matched to xmbd)
+xmpd pg pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2          ; PMOS diode, 10 uA
+xmpt tail pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4       ; OTA tail, 20 uA: slews bo 40 V/us through the 0.5 pF
+xmps vfb pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2         ; 10 uA through the level-shift resistor
+xmpb vb pg vdd vdd sg13_lv_pmos w=96u l=2u ng=24        ; 120 uA into the replica: charges the four gates in ~20 ns at en
+* OTA: holds vfb = vcm, so vu = vcm - 10 uA x 30 kohm (PMOS pair at 0.42 V; sizes as in the bias cell)
+xmp1 bd vfb tail tail sg13_lv_pmos w=16u l=1u ng=2      ; feedback input, diode side; wide: weak inversion, tail headroom
+xmp2 bo vcm tail tail sg13_lv_pmos w=16u l=1u ng=2      ; vcm input: gate leakage only into vcm
+xmn3 bd bd vss vss sg13_lv_nmos w=4u l=2u               ; mirror load, 10 uA
+xmn4 bo bd vss vss sg13_lv_nmos w=4u l=2u               ; matched to xmn3
+xmk vu bo vss vss sg13_lv_nmos w=20u l=0.5u ng=4        ; sink for 130 uA at vu ~0.16 V (triode at slow_cold)
+xrs vfb vu vss rppd w=1u l=110u                         ; 30 kohm: the 0.30 V shift (x 10 uA)
+xcc bo cz cap_cmim w=18u l=18u                          ; 0.5 pF Miller: dominant pole on bo
+xrz cz vu vss rppd w=1u l=4u                            ; ~1.2 kohm ~ 1/gm(xmk): cancels the right-half-plane zero
+* replica: 20 switch fingers (2 um / 0.13 um) at 120 uA
+xrep vb vb vu vss sg13_lv_nmos w=40u l=0.13u ng=20      ; 3 uA/um: vb - L1 flattest over the corners (sweep: 0.67 uA/um sags 30 mV hot)
+xmcl vb enb vss vss sg13_lv_nmos w=10u l=0.13u ng=5     ; clamp: vb (and through the 4 kohm the gates) to vss at en = 0
 .ends mixer

@@ -4,3 +4,152 @@ One entry per design failure met on the way: the symptom (with the run that show
 its fix. Attempts at a row that stays unmet are recorded here too, with their runs and figures, as the
 specification's owner needs three of them before a row may be declared out of reach.
 
+## Whole modulator (power bench)
+
+**P1. The whole-modulator transient took over 25 minutes.** Run: `signoff sim signoff/kalmod.toml
+power --corner typ` with a 5 ps step, Gear and reltol 1e-4, 571 ns: stopped by its 25-minute limit.
+Cause: about 470 PSP devices at ~10 ms an iteration, and a 2.8 GHz clock whose edges hold the step near
+2-7 ps; a 10 ns slice cost 150 s with Gear and reltol 1e-4, 45 s with trapezoidal and reltol 1e-3, 38 s
+with KLU added (slices in build/lead/exp, not committed). Fix: reltol 1e-3 with KLU, and the LO started
+at 150 ns: the tone settles in the filter with the clock still (long steps), the LO starts (its start is
+in the run), and one whole tone period is read from 170 ns. The run then took 21.5 minutes at typ.
+
+**P2. The top-level operating point does not converge.** Run: the same. ngspice's gmin and source
+stepping fail on the whole modulator and it falls back to a transient operating point. The power bench
+starts the clock late, so the logic-level nodes settle before it counts; the comparator's latch, whose
+state a transient operating point leaves undefined, is idle there. Open: the cal bench holds vcm and the
+comparator output at the operating point by bench aids that release at 5 ns (its deck says so).
+
+## Baseband path (first cut: opamp, tilpf, pole; benches pm, im3, cnr, swing7, startup, rsp)
+
+**B1. Op-amp common-mode offset of +37 mV** (open-loop test deck). Cause: half of the first stage's
+load was mirrored from a diode at another drain voltage, with unequal finger widths (ratio 6.5, not 5).
+Fix: equal finger widths and the whole load under the CMFB: +3 to +11 mV.
+
+**B2. Latched op-amp at the operating point.** The first tilpf DC run took 2.5 minutes (gmin and source
+stepping failed); a later pm run came up with every output at 1.18 V. Cause: the input common mode
+follows the outputs up through R1 and cuts off the PMOS pair, and the fixed load then holds the first
+stage low. Fix: a bleed current into the first-stage outputs, with the whole load under CMFB. With a
+10 uA bleed and the /3 sense the operating point still found the latch at slow_cold (every common mode
+at 0.70 V); 20 uA holds, but /4 latched again at the slow corners, so the margin is narrow. The startup
+bench (second review, case 4) runs the power-up ramp at every corner (project row startup_cm).
+
+**B3. CMFB phase margin of 3, 4 and -14 degrees at typ.** Cause: the CMFB mirror pole near 27 MHz
+(L = 2 um loads). Fix: L = 1 um loads, twice the error-amplifier current, 1 pF lead capacitors and the
+sensed common mode attenuated toward vcm: 47 -> 66 degrees. A first try at 2.5 uA/um in the error pair
+starved its tail (-13 mV common-mode error at slow_cold) and was taken back to 0.6 uA/um.
+
+**B4. R_SP of 62 ohm at 0.55 V at slow_cold.** Cause: a 0.13 um transmission gate is weak at mid-rail.
+Fix: L = 0.3 um (lower NMOS threshold), 1600/2400 um (NMOS/PMOS): 9.6 ohm at the worst level (R3 table
+below).
+
+**B5. A3 clipped at the 7 MHz setting at slow_cold** (second review, case 2). With CP = 250 pF
+differential and 0.13 um SP, swing7 at slow_cold read a window margin of -13 mV. Cause: the SP drop
+(~35 mV) and A3's common mode 26 mV low, on top of the complex load G(1 + j). Fix: B3 and B4 (+30 mV),
+then the CP trade of B6: +18 mV at typ and slow_cold.
+
+**B6. IM3 of -56.2 dBc at slow_cold and -55.5 dBc at slow_hot** with CP = 500 pF a side and A3 at size
+4. Cause: A3's load current (~3.7 mA peak) through SP and its own output stage. Fix: CP = 200 pF
+differential (400 pF a side) with RP re-derived (67.6 / 21.1 / 8.1 ohm), SP50 twice as wide, A3 at size
+5: -60.1 dBc at slow_hot (limit -55, target -62: target missed).
+
+**B7. SF switches at 275 ohm at slow_cold** (20 um / 0.13 um, 7 % of RF). Fix: 80 um / 0.3 um, ~40 ohm.
+
+**B8. A 50 um single-finger PMOS conducted 1 uA instead of ~25 uA at typ**, and the bleed built from it
+let the operating point find the latched state. Fix: fingers of 20 um at most.
+
+**B9. Rt was 3.90 kohm at typ** from the op-amps' finite gain. Fix: R1 2.5 % longer: 4.00 kohm.
+
+**B10. A3's loop gain at 6 MHz is 14-24 dB, not the plan's 30 dB.** 400 pF a side through 8-68 ohm
+caps it; halving A3's Miller capacitor gained 2.6 dB and cost common-mode margin (39 degrees). Not
+fixed; im3 is met at every corner regardless. A3 draws ~5.0 mW against its 4 mW share (six op-amps
+14.2 mW, within 15).
+
+R_SP of the selected SP7 at slow_cold against the nx level (bench rsp, `signoff sim signoff/kalmod.toml
+rsp --corner slow_cold`, first cut): 0.10 V 0.68 ohm, 0.20 V 0.85, 0.30 V 1.15, 0.40 V 1.79, 0.45 V
+2.43, 0.50 V 3.58, 0.55 V 5.64, 0.60 V 8.55, 0.65 V 9.56, 0.70 V 7.46, 0.80 V 4.40 (rsp_max_ohm 9.56;
+3.68 at typ).
+
+## LO generator and mixer core (first cut, ssb bench)
+
+**C1. Divider stuck at its DC point.** slow_hot: the g2 gate peaked at 0.51 V and lo2 was missing.
+Cause: with both clocks low the symmetric latch ring sits on its metastable point and a symmetric
+simulation never leaves it. Fix: en = 0 stops both clocks and resets the divider (a = b = 0), so the
+start state is defined.
+
+**C2. A shared clock tail joined the latch's two sides.** Both outputs locked high and lo0/lo2 pulsed
+every clock cycle. Cause: one tail device joins m and mb whenever d and db are both high. Fix: one clock
+device a side.
+
+**C3. Slow latch outputs.** slow_hot: divider periods of 1.1-1.4 ns and 235 ps clock-to-output one way.
+Cause: weak keeper and small output buffers into ~40 fF. Fix: output buffers, larger keepers and data
+devices. (A latch with clocked PMOS pull-ups was tried and reverted: half transparent with both clocks
+low, it locked with both outputs low.)
+
+**C4. Pulse narrowing followed the corner.** Phases 137 ps at typ but 91 ps at slow_hot, loss 6.7 dB and
+image -39.9 dBc there. Cause: skewed inverters with a weak PMOS and slow input ramps set the width by
+the NMOS/PMOS ratio of the corner. Fix: balanced chain; the phase clock is NAND2(clk, clk delayed by two
+gates).
+
+**C5. Slow gate edges.** 62 ps at typ in the first cut. Fix: larger predrivers and drivers: 37 ps typ,
+53 ps slow (budget 35 ps: still over, with the core at 7.1 mW against its 7 mW budget).
+
+**C6. Replica starved at slow_cold.** Loss 6.87 dB, image -38.7 dBc, gate high only 1.24 V. Cause: the
+bias divider took more current than the mirror gave at 1.08 V and -40 C. Fix: 30x mirror, 9 kohm
+divider, ratio retrimmed to 0.58. (A fully tracking bias, vb = vcm + Vgs_rep - I Ra, was tried and
+reverted: no headroom at slow_cold, and vb rose at fast_hot until neighbouring phases overlapped by
+458 ps.)
+
+**C7. Divider reset too weak.** A 1 um reset device lost to the 3 um keeper: 0.9 mA static in logen with
+en = 0, and no reset. Fix: 6 um reset device.
+
+**C8. Gate bias settled slowly.** 5 kohm gate resistors and a 12 kohm divider gave ~20 ns. Fix: 4 kohm
+gate resistors and a stiffer divider.
+
+**C9. The mixer's replica loaded vcm.** The gate-bias replica returned 0.11 mA (typ) to 0.31 mA
+(fast_hot) into vcm, which the bias cell makes as a reference of tens of uA. Fix: the replica moves onto
+the bias cell's 10 uA branch ib_mx through an ibias pin on mixer and lo_mixer (second cut).
+
+## Calibration (first cut, cal and logic benches)
+
+**K1. Trim DAC loop error.** The DAC's reference loop sat 40 mV (typ) to 190 mV (fast_hot) above its
+target, so the current per code came out 21-117 % high. Cause: the OTA's output-side input device went
+into triode driving the array gate at ~0.66 V. Fix: the OTA drives an NMOS stage into a small PMOS diode
+inside the loop; the array's diode is a copy outside it.
+
+**K2. Trim DAC zero error.** -130 nA (0.75 LSB) at code 128 and 11 % DNL near mid-scale. Cause:
+narrow-width mismatch between 0.5 um unit fingers and 8 um fingers. Fix: every bit uses equal 0.5 um
+fingers (ng = 2^k).
+
+**K3. Comparator kickback and memory.** The tail step kicked the inputs +360 mV in common mode, and a
+wrong decision came at -2 mV at fast_cold; the NOR SR latch's state-dependent load biased the latch.
+Fix: 0.5 pF hold capacitors, a smaller input pair, 1-2 kohm switches, equal buffers before a NAND SR
+latch.
+
+**K4. The comparator's floating tail stalled the operating point** of paths + trim DACs + comparator
+(each pair alone converged). Fix: a reset NMOS on the tail.
+
+**K5. vcm dragged by the op-amps.** A 21 kohm vcm read 0.55-0.57 V in the whole bench; 2.1 kohm read
+0.455 V and its operating point failed. Cause: the op-amps' CMFB returns its error current (~13 uA in
+all) into vcm. Fix: vcm is buffered in the bias cell.
+
+**K6. Cal bench run time.** First runs 5-6 minutes. Cause: XSPICE cuts trtol to 1, 100 ps bridge edges,
+an analog clock. Fix: xtrtol = 7, reltol 1e-3, a d_osc digital clock, 1 ns bridge edges, 3 ns maximum
+step: ~100 s a run, still over the 75 s that the CI budget leaves (second cut). Checked against a
+reltol 1e-5, 1 ns reference: within 0.05 mV at >= 250 ns after a 44 mV step.
+
+**K7. `>` inside an ngspice `let` is a file redirect** ("ambiguous output redirect"), and cal_err was
+silently wrong. Fix: `gt` / `lt`.
+
+**K8. The operating point was not at mid-scale.** d_cosim's outputs are all 0 at the operating point, so
+the trim codes were 0 (-90 mV), which also did not converge. Fix: bench sources hold the two MSBs high
+until the reset is released.
+
+**K9. d_cosim "time reversal"** with 5 ns steps (a rejected analog step after a clock event); signoff
+voids such a run. Fix: 3 ns maximum step.
+
+**K10. Seed 2 missed the offset row by far.** Run: `signoff sim signoff/dev_cal.toml cal --corner typ
+--samples 2`: seed 1 0.14 mV, seed 2 I 15.27 mV and Q -7.75 mV (limit 2.5). The comparator's decision
+threshold was +22 / +8 mV (normal / swapped) for I and +11 / -27 mV for Q: most of the error did not
+flip with the swap, and Q's decisions followed the I decision before them. Being worked on (second
+cut); see below.
