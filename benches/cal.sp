@@ -80,10 +80,23 @@ bti7 ti7 0 v = time < {trel/2} ? {vdd} : v(ti7r)
 btq7 tq7 0 v = time < {trel/2} ? {vdd} : v(tq7r)
 .model dacb dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=1n t_fall=1n)
 .csparam vhalf={vdd/2}
-.option method=gear reltol=1e-3 xtrtol=7
-* accuracy: against reltol 1e-5 / 1 ns steps, a 44 mV trim step read >= 250 ns after it is within
-* 0.05 mV with 5 ns steps and reltol 1e-3; 3 ns steps here: with 5 ns a rejected step after a clock
-* event made d_cosim report "time reversal". xtrtol=7 keeps ngspice's usual truncation tolerance,
+* d_cosim cannot step Icarus back: a rejected analog step that had carried the logic past a
+* clk_cal edge ends the run ("time reversal"). A breakpoint at every rising edge, at exactly
+* d_osc's k/26 MHz (bench only: a sawtooth into 1 kohm), lands the analog on the edge; a larger
+* Newton iteration limit (itl4) makes a step cut for non-convergence rarer (not measured alone).
+vbrk brk 0 pwl(0 0 {1/26e6} 1 r=0)
+rbrk brk 0 1k
+.option method=gear reltol=1e-4 xtrtol=7 itl4=50
+* accuracy: the latch's decision sets the tolerance. The comparator alone (seed 2, inputs ramped
+* across 80 strobes, 3 ns steps) flipped anywhere within +/-30 mV at reltol 1e-3, but at one
+* threshold, -3.57 mV (I) / -3.13 mV (Q), at reltol 1e-4 and 3e-4, at 1e-3 with 50 ps steps, and at
+* 1e-5 with 50 ps steps (the reference). In this bench 3e-4 and 2e-4 still misread decisions (typ
+* seed 1: I 5.8 mV at 3e-4, Q -1.49 mV at 2e-4; 0.07 / -0.06 mV at 1e-4), so 1e-4.
+* OPEN (cal2 report): at 1e-4 the .op diverges (NaN; gmin and source stepping fail) at typ seed 3,
+* which converges at 2e-4; at slow_cold the .op fails at 1e-3 too, with or without mismatch.
+* The filter: a 44 mV trim step read >= 250 ns after it is within 0.05 mV of the 1e-5 / 1 ns
+* reference with 5 ns steps at 1e-3. 3 ns steps: with 5 ns a rejected step after a clock event
+* made d_cosim report "time reversal". xtrtol=7 keeps ngspice's usual truncation tolerance,
 * which XSPICE would otherwise cut to 1 (7x more steps)
 .save v(cpip) v(cpin) v(cpqp) v(cpqn) v(rst_n) v(cal_meas) v(cal_done) v(cal_err) v(strobe) v(en)
 + v(ti7) v(ti6) v(ti5) v(ti4) v(ti3) v(ti2) v(ti1) v(ti0) v(tq7) v(tq6) v(tq5) v(tq4) v(tq3) v(tq2) v(tq1) v(tq0)

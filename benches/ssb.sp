@@ -86,7 +86,7 @@ op
 let ivcm_ua = -i(vcm)*1e6
 
 * ---- conduction threshold (absolute gate voltage) at each crest level ----
-dc vgpr 0.2 1.7 5m
+dc vgpr 0.2 1.7 10m
 let vth = vector(4)
 let k = 0
 foreach pr vd1 vd2 vd3 vd4

@@ -5,9 +5,10 @@
 *   the SR latch holds out until the next rising edge (clk low resets the dynamic latch only).
 *   The latch's own offset (and that of the swap switches behind it) changes sign with swap and
 *   cancels in the logic's two passes; its noise does not (budget <= 0.3 mV rms, architecture s. 4).
-* assumes: inputs at 0.40-0.45 V common mode, driven by the pole's CP (200+ pF per side: kickback
-*   is negligible); selq and swap static for >= 1 clk_cal cycle before a rising edge of clk;
-*   clk, selq, swap at 0 / vdd; out drives the logic's input (a bridge in the benches).
+* assumes: inputs at 0.40-0.45 V common mode, driven by the pole's outputs (CP = 200 pF
+*   differential; common mode held by A3 through RP, ~21 ohm at 20 MHz: kickback is negligible);
+*   selq and swap static for >= 1 clk_cal cycle before a rising edge of clk; clk, selq, swap at
+*   0 / vdd; out drives the logic's input (a bridge in the benches).
 .subckt comparator ip in qp qn selq swap clk out vdd vss
 
 * ---- control complements ----

@@ -21,7 +21,8 @@
 .subckt kalmod iinp_i iinn_i iinp_q iinn_q clkp clkn rfp rfn ibias
 + ti7 ti6 ti5 ti4 ti3 ti2 ti1 ti0 tq7 tq6 tq5 tq4 tq3 tq2 tq1 tq0
 + swap selq cmpclk comp en sel2 sel1 sel0 vdd vss
-* bias: the bench current, the common-mode reference and one 10 uA branch for each block
+* bias: the bench current, the common-mode reference and one 10 uA branch for each block (ib_mx
+* feeds the mixer's gate-bias replica, so that the core draws no current from vcm)
 xbias ibias vcm ib_fi ib_fq ib_ti ib_tq ib_mx vdd vss bias
 * I path: filter, switched pole; its CP nodes (cpip, cpin) are the mixer's and comparator's I inputs
 xfi iinp_i iinn_i a3ip a3in nx7ip nx7in nx20ip nx20in nx50ip nx50in sel2 sel1 sel0 vcm ib_fi vdd vss tilpf
@@ -34,5 +35,5 @@ xtq tq7 tq6 tq5 tq4 tq3 tq2 tq1 tq0 iinp_q iinn_q ib_tq vdd vss trim_idac
 * calibration comparator on the CP nodes of both paths
 xcmp cpip cpin cpqp cpqn selq swap cmpclk comp vdd vss comparator
 * LO generator and mixer core onto the RF outputs
-xcore cpip cpin cpqp cpqn clkp clkn en vcm rfp rfn vdd vss lo_mixer
+xcore cpip cpin cpqp cpqn clkp clkn en vcm rfp rfn ib_mx vdd vss lo_mixer
 .ends kalmod

@@ -64,14 +64,14 @@ xbp1a ckpb clkp n1p vss sg13_lv_nmos w=4u l=0.13u ng=2 ; NAND2(clkp, en), fan-ou
 xbp1b n1p en vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xbp1c ckpb clkp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xbp1d ckpb en vdd vdd sg13_lv_pmos w=1u l=0.13u       ; only holds ckpb high while en = 0
-xbp2n ckp ckpb vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ; drives one latch's two clock devices (12 um)
-xbp2p ckp ckpb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
+xbp2n ckp ckpb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; drives one latch's two clock devices (12 um): fan-out 1,
+xbp2p ckp ckpb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4  ; enough, as the phase edges come from ckps (power)
 xbn1a cknb clkn n1n vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to the clkp buffer
 xbn1b n1n en vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xbn1c cknb clkn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xbn1d cknb en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbn2n ckn cknb vss vss sg13_lv_nmos w=6u l=0.13u ng=3
-xbn2p ckn cknb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
+xbn2n ckn cknb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xbn2p ckn cknb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 * phase clocks: NAND2(clk, clk delayed by a NAND2-inverter pair) and an inverter: high from the
 * delayed rising edge to the undelayed falling edge, so the phases are shorter than T/4 by that delay
 * (about 35 ps at typ). en enters through the delay pair: en = 0 holds the phase clocks low.

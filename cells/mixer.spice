@@ -2,8 +2,8 @@
 * ports: ip in qp qn lo0 lo1 lo2 lo3 en vcm rfp rfn ibias vdd vss
 *   ip in qp qn  baseband inputs (the pole's CP nodes, 200 pF per side, common mode vcm)
 *   lo0..lo3     25 % LO phases from logen (0/vdd), each a quarter period after the one before
-*   en           0/vdd; en = 0 clamps the gate bias (and through it the gates) to vss (R6) and turns
-*                the bias branches off
+*   en           0/vdd; en = 0 clamps the gate bias (and through it the gates) to vss (R6); the bias
+*                branches keep running (0.19 mW), so the gates reach their level ~30 ns after en rises
 *   vcm          0.40-0.45 V reference from the bias cell, high impedance: it reaches one PMOS gate of
 *                the bias OTA only (gate leakage, pA)
 *   rfp rfn      RF outputs into 1 pF per side
@@ -13,7 +13,7 @@
 * Gate levels: each gate averages vb, with the LO coupled on top (0.93 of the driver swing): low level
 * vb - 1/4, high level vb + 3/4 of the coupled swing. vb = vcm - 0.30 V + Vgs of a replica switch
 * (body at vss) follows the switches' threshold one for one, so at the -0.35 V input crest a switch
-* starts to conduct 0.17-0.2 of the way up its gate edge at every corner: neighbouring conduction
+* starts to conduct 0.13-0.15 of the way up its gate edge at every corner (ssb): neighbouring conduction
 * windows stay apart at the crests (second review), and at the +0.35 V crest the switches still conduct.
 
 .subckt mixer ip in qp qn lo0 lo1 lo2 lo3 en vcm rfp rfn ibias vdd vss
@@ -44,11 +44,12 @@ xrg1 vb g1 vss rhigh w=1u l=2.9u                       ; 4 kohm
 xrg2 vb g2 vss rhigh w=1u l=2.9u                       ; 4 kohm
 xrg3 vb g3 vss rhigh w=1u l=2.9u                       ; 4 kohm
 
-* ---- gate bias: replica of the conduction threshold, level-shifted from vcm, enabled by en ----
+* ---- gate bias: replica of the conduction threshold, level-shifted from vcm; en clamps vb ----
 * vb = vu + Vgs_rep with vu = vcm - 0.30 V: the replica (switch fingers, body at vss, source near the
 * -0.35 V input crest) follows the switches' threshold one for one, so vb sits 0.05-0.09 V above the
-* switches' conduction level at that crest (L1) at every corner, and the gate low level
-* (vb - 1/4 of the coupled swing) stays 0.17-0.2 of the swing below L1 (second review).
+* switches' conduction level at that crest (L1) at every corner (DC sweep; 0.67 uA/um sagged 30 mV
+* hot), and the gate low level stays 0.13-0.15 of the coupled swing below L1 (second review).
+* OTA loop (vfb -> bo -> vu): 12-37 MHz crossover, 67-76 deg phase margin, 31-47 dB over the corners.
 * vcm only reaches the OTA's PMOS gate (leakage): vu is held by the OTA loop, not by vcm.
 xien enb en vss vss sg13_lv_nmos w=0.5u l=0.13u        ; en inverter
 xiep enb en vdd vdd sg13_lv_pmos w=1u l=0.13u          ; en inverter
@@ -66,11 +67,11 @@ xmp1 bd vfb tail tail sg13_lv_pmos w=16u l=1u ng=2      ; feedback input, diode 
 xmp2 bo vcm tail tail sg13_lv_pmos w=16u l=1u ng=2      ; vcm input: gate leakage only into vcm
 xmn3 bd bd vss vss sg13_lv_nmos w=4u l=2u               ; mirror load, 10 uA
 xmn4 bo bd vss vss sg13_lv_nmos w=4u l=2u               ; matched to xmn3
-xmk vu bo vss vss sg13_lv_nmos w=20u l=0.5u ng=4        ; sink for 130 uA at vu ~0.16 V (triode at slow_cold)
+xmk vu bo vss vss sg13_lv_nmos w=20u l=0.5u ng=4        ; sinks the 130 uA at vu = 0.11-0.13 V (triode: bo 0.40-0.49 V)
 xrs vfb vu vss rppd w=1u l=110u                         ; 30 kohm: the 0.30 V shift (x 10 uA)
 xcc bo cz cap_cmim w=18u l=18u                          ; 0.5 pF Miller: dominant pole on bo
 xrz cz vu vss rppd w=1u l=4u                            ; ~1.2 kohm ~ 1/gm(xmk): cancels the right-half-plane zero
 * replica: 20 switch fingers (2 um / 0.13 um) at 120 uA
-xrep vb vb vu vss sg13_lv_nmos w=40u l=0.13u ng=20      ; 3 uA/um: vb - L1 flattest over the corners (sweep: 0.67 uA/um sags 30 mV hot)
+xrep vb vb vu vss sg13_lv_nmos w=40u l=0.13u ng=20      ; 3 uA/um: vb - L1 flattest over the corners
 xmcl vb enb vss vss sg13_lv_nmos w=10u l=0.13u ng=5     ; clamp: vb (and through the 4 kohm the gates) to vss at en = 0
 .ends mixer

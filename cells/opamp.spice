@@ -1,7 +1,7 @@
 * opamp -- fully differential two-stage op-amp, class-AB output, CMFB to vcm
 * ports: inp inn outp outn vcm ibias vdd vss
 *   outp - outn = +A (inp - inn); the output common mode is held at v(vcm) by the CMFB loop.
-* param size: scales every current, width and the compensation (1 for A1/A2, 4 for A3; integer).
+* param size: scales every current, width and the compensation (1 for A1/A2, 5 for A3; integer).
 * assumes: 10 uA sourced into ibias (terminated here in an NMOS diode); input common mode
 *   0.35-0.5 V (PMOS input pair); vdd 1.08-1.32 V; output window about 0.15 V to vdd - 0.3 V.
 *   Quiescent current about 0.8 mA x size plus 30 uA of bias (typ).

@@ -110,6 +110,31 @@ gate resistors and a stiffer divider.
 (fast_hot) into vcm, which the bias cell makes as a reference of tens of uA. Fix: the replica moves onto
 the bias cell's 10 uA branch ib_mx through an ibias pin on mixer and lo_mixer (second cut).
 
+## LO generator and mixer core (second cut)
+
+**C10. Bias settling inside the ssb read window.** The first runs of the new gate bias read image
+-44.1 dBc, overlap 1.9 ps and loss 1.18 dB at typ (image -50.5 dBc at fast_hot). Cause: en also switched
+the bias off, and its OTA slewed 5 uA into a 1 pF Miller capacitor; after en rose, vb overshot to 0.79 V
+at 70 ns and settled only by ~150 ns, inside the 60-131 ns read window, so the drifting gain leaked the
+wanted tone into the image bin. Fix: the bias runs while en = 0 (only vb is clamped to vss), with a
+20 uA tail and a 0.5 pF Miller capacitor: vb settles in ~30 ns; image back to -72.8 dBc at typ.
+
+**C11. Replica current density.** At 0.67 uA/um (180 um wide) vb sat only 19 mV above the conduction
+level at slow_hot against 46 mV at typ (DC sweep): the switches would barely conduct at the +0.35 V
+crest there. Fix: 3 uA/um (40 um wide) flattens it over the corners.
+
+**C12. LO frequency margin at slow_hot: 3.6-7 %, budget 20 %.** The divider divides at 3.36 GHz, but the
+25 % phases do not form above ~2.9 GHz (runts of 0.88 V at 3.0 GHz). Cause: the two-gate pulse-shortening
+delay grows 1.66x at slow_hot (80.7 ps against 48.5 ps at typ), leaving a 116 ps shortened clock at
+2.8 GHz. Two attempts, neither adopted (scratch decks, not committed): a current-starved NAND (the
+shortened clock got narrower, 94 ps: the three-device stack at ss and 1.08 V set the delay, not the
+current); an RC delay (2.1 kohm rppd with 25 fF MIM), which at slow_hot swung only 0.19-0.72 V and never
+switched the next inverter, because the driving gate's own resistance added to R. Open: a shortening
+delay nearly constant over the corners. The budget is the plan's; no row of the specification binds it.
+
+**C13. Gate edges 37.3 ps at typ and 54 ps at the slow corners (budget 35 ps).** Faster edges cost power,
+which is at 6.93 mW against the core's 7 mW. Open.
+
 ## Calibration (first cut, cal and logic benches)
 
 **K1. Trim DAC loop error.** The DAC's reference loop sat 40 mV (typ) to 190 mV (fast_hot) above its
@@ -151,5 +176,32 @@ voids such a run. Fix: 3 ns maximum step.
 **K10. Seed 2 missed the offset row by far.** Run: `signoff sim signoff/dev_cal.toml cal --corner typ
 --samples 2`: seed 1 0.14 mV, seed 2 I 15.27 mV and Q -7.75 mV (limit 2.5). The comparator's decision
 threshold was +22 / +8 mV (normal / swapped) for I and +11 / -27 mV for Q: most of the error did not
-flip with the swap, and Q's decisions followed the I decision before them. Being worked on (second
-cut); see below.
+flip with the swap, and Q's decisions followed the I decision before them. Cause (second cut): the
+simulator, not the circuit. At reltol 1e-3 ngspice misjudged the latch's decision by up to +/-30 mV: a
+comparator-only deck (seed 2, inputs ramped over 80 strobes with the cal bench's strobe and selq
+pattern) flipped anywhere within +/-30 mV at reltol 1e-3 and 3 ns steps, and gave one clean threshold at
+reltol 1e-4, at 1e-3 with 50 ps steps, and at the 1e-5 / 50 ps reference (-3.57 / -3.13 mV normal,
++2.39 / +2.82 mV swapped for I / Q; what the swap leaves, -0.59 / -0.16 mV, comes from the mux
+switches and hold capacitors before it). In the whole bench 3e-4 and 2e-4 still misread decisions (typ
+seed 1: I 5.78 mV at 3e-4, Q -1.49 mV at 2e-4). Fix: reltol 1e-4 in the cal bench: typ seeds 1, 2, 4
+read 0.074, 0.097, 0.200 mV and fast_hot seeds 1, 2 read 0.121, 0.188 mV (scratch runs of
+`signoff sim ... cal --samples 4` and `--samples 2`, cal_err 0 in each).
+
+**K11. d_cosim "time reversal" at reltol 1e-4.** Typ seed 1 hit it twice. Fix: a bench-only breakpoint
+source at every rising clock edge, with exactly the 26 MHz clock's period (a period of 38.462 ns drifted
+off the digital clock's edges and left one reversal), and itl4 = 50: none in seven runs since.
+
+**K12. The cal bench's operating point fails at slow_cold and for typ seed 3.** At slow_cold both seeds,
+and the nominal circuit too, fail gmin and source stepping (at reltol 1e-3 as well; ngspice names the
+bridge output that drives selq); typ seed 3 fails at reltol 1e-4 (it converges at 2e-4) and falls into a
+transient operating point that does not end within the bench's time. Tried without effect: itl1 500,
+gmin 1e-10, 100 gmin steps, vntol 1e-5, rshunt 1e12, a nodeset on the SR latch. Open: the offset row is
+pending; a two-pass start (operating point at a looser tolerance, saved and loaded as the transient's
+start) is the next try.
+
+**K13. The cal run costs 160-190 s, not the 75 s that the CI budget leaves.** reltol 1e-4 costs 1.6-1.9x
+the first cut's 100 s; ~70 % of the time points sit at the ~100 clock and strobe events. A larger
+maximum step with the edge breakpoints aborted (5 and 10 ns). The settle counts were kept (the step
+response leaves 0.07 and 0.13 mV of settling error at N_SETTLE 7 and N_SETTLE_LSB 5). Open: with 100
+cal runs the sign-off run exceeds 200 core-minutes; a comparator with a preamplifier before the latch
+(a larger signal at the decision, which a looser tolerance resolves) is the next try.
