@@ -65,6 +65,15 @@ caps it; halving A3's Miller capacitor gained 2.6 dB and cost common-mode margin
 fixed; im3 is met at every corner regardless. A3 draws ~5.0 mW against its 4 mW share (six op-amps
 14.2 mW, within 15).
 
+**B11. A3 clips at the 7 MHz setting at slow_hot** (second review, case 2; project row a3_window_7mhz).
+Run: `signoff sim signoff/kalmod.toml swing7 --corner slow_hot`: a3 from 0.106 to 0.750 V, window margin
+-44.5 mV (+18.2 at typ and slow_cold, +57.7 at fast_cold, +15.1 at fast_hot). Cause: at slow_hot the
+high resistors and capacitors pull the 7 MHz setting's loaded pole down (f3db 4.7 MHz against 6.9 at
+typ), so a3 must swing 0.64 V peak to peak for 0.25 Vrms at the mixer input, more than the 0.63 V
+window, and A3's output common mode is not centred in it. Attempt 1 at this corner (the CP and RP of B5
+and B6); open. Next: a larger CP with a lower RP7 (traded against im3 at the 50 MHz setting, B6), or
+RP7 and CP corner trimming.
+
 R_SP of the selected SP7 at slow_cold against the nx level (bench rsp, `signoff sim signoff/kalmod.toml
 rsp --corner slow_cold`, first cut): 0.10 V 0.68 ohm, 0.20 V 0.85, 0.30 V 1.15, 0.40 V 1.79, 0.45 V
 2.43, 0.50 V 3.58, 0.55 V 5.64, 0.60 V 8.55, 0.65 V 9.56, 0.70 V 7.46, 0.80 V 4.40 (rsp_max_ohm 9.56;
