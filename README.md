@@ -27,7 +27,42 @@ kalmod_ctrl (pole setting decode), kalmod_cosim (the d_cosim wrapper for the ben
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run: **CI run R1**, `bash .ci/run` (which calls `make test`) in a clean
+clone of commit fb8d052, started 2026-12-19 22:30 UTC on an 8-core machine; its wall time is given at
+the end of the table. Source: schematic (transistors; no layout is drawn yet). Worst = the worst value
+over the corners (and seeds) that the row runs.
+
+| row | limit | worst (corner) | other corners | status |
+|---|---|---|---|---|
+| cnr_48m, CNR at 48 MHz, 20 MHz pole (dBc/Hz) | ≤ −153 | −160.8 (fast_cold) | typ −162.7, slow_cold −163.9, slow_hot −163.3, fast_hot −161.0 | met; stretch −158 met too |
+| sideband_loss, mixer input to RF, 14 MHz (dB) | ≤ 3, typ | 1.31 (typ) | slow_hot 2.31 (not bound) | met on the schematic (the extracted core is not built) |
+| image, same run (dBc) | ≤ −30 | −69.8 (slow_cold) | typ −72.8, slow_hot −72.9, fast_hot −74.9, fast_cold −78.8 | met on the schematic |
+| im3, 4 + 5 MHz, 0.2 V peak each, 50 MHz pole (dBc) | ≤ −55 | −60.1 (slow_hot) | typ −66.1, slow_cold −63.9, fast_hot −67.2, fast_cold −70.3 | met |
+| offset, residual after calibration, 20 seeds (mV) | ≤ 2.5 | 0.68 (fast_cold, seed 11) among the 56 runs that gave a figure | typ 0.42 (13 of 20 seeds), slow_cold 0.34 (2 of 20), slow_hot 0.16 (1 of 20), fast_hot 0.60 (20 of 20) | **not met**: the cal bench's operating point fails for 44 of 100 runs (18 at slow_cold, 19 at slow_hot, 7 at typ), which give no figure; pending |
+| pm_filter, 7 / 20 / 50 MHz (deg) | ≥ 50 | 69.8 (fast_cold, 50 MHz) | typ 73.6 | met |
+| pm_cmfb, 7 / 20 / 50 MHz (deg) | ≥ 50 | 56.8 (fast_cold, 50 MHz) | typ 60.9 | met |
+| power, LO on, 0.25 Vrms 3.5 MHz tone (mW) | ≤ 30, typ | 22.8 (typ) | | met (budget 23 mW) |
+| logic_bench, failures of the logic's bench | 0 | 0 (5,550 calibrations) | | met |
+| model_gain, aclr_model, flow_setup, flow_hold, flow_drc | | not built | | pending (third step of the plan) |
+| a3_window_7mhz (project row, second review case 2), margin (mV) | ≥ 0 | −44.5 (slow_hot) | typ 18.2, slow_cold 18.2, fast_hot 15.1, fast_cold 57.7 | **not met** at slow_hot; pending |
+| startup_cm (project row, second review case 4), common-mode error after a power-up ramp (mV) | ≤ 50 | 19.0 (fast_cold) | typ 14.3 | met |
+| mixer_vgs_max (project row, R6), largest mixer-switch and gate-bias VGS/VGD, LO start included (V) | ≤ 1.5 | 1.344 (fast_cold) | typ 1.251 | met |
+
+The whole modulator at typ (bench power, the same run): a 3.5 MHz DAC tone at 0.254 Vrms differential
+at the mixer input (DAC at 47.6 % of full scale) comes out as the upper sideband at 1.4035 GHz with the LO
+from the 2.8 GHz clock: wanted sideband −1.37 dB against the mixer input, image −54.1 dBc, LO
+feedthrough −44.7 dBc (with the trim codes at mid-scale, no calibration), power 22.8 mW.
+
+Calibration with the logic in the loop (bench cal, the same run): residuals of 0.04 to 0.68 mV with
+cal_err = 0 on every run that gave a figure; the worst is 0.68 mV (fast_cold, seed 11); at typ the
+worst of the 13 seeds that gave a figure is 0.42 mV (seed 15). One cal run took 161 to 212 s in that run
+(over the 1.5 minutes of the plan's budget, architecture, section 4); the search itself
+takes 5.3 us of circuit time.
+
+Run time of CI run R1: 70.7 minutes of wall time (`make test` 4,240 s) and 411 core-minutes (the
+processes' user time); its verdict was SIGNOFF OPEN (every failed item is on signoff/pending). That is
+over the plan's budget of 200 core-minutes for the sign-off run (architecture, section 4): the cal
+bench alone takes about 100 runs of 3 minutes; see docs/design-notes.md (K12, K13).
 
 ## Set up and run on a fresh machine
 

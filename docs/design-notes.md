@@ -200,7 +200,9 @@ read 0.074, 0.097, 0.200 mV and fast_hot seeds 1, 2 read 0.121, 0.188 mV (scratc
 source at every rising clock edge, with exactly the 26 MHz clock's period (a period of 38.462 ns drifted
 off the digital clock's edges and left one reversal), and itl4 = 50: none in seven runs since.
 
-**K12. The cal bench's operating point fails at slow_cold and for typ seed 3.** At slow_cold both seeds,
+**K12. The cal bench's operating point fails at slow_cold and for typ seed 3.** In CI run R1 (commit
+fb8d052, all 100 runs of the offset row) it failed for 44 runs: 18 of 20 seeds at slow_cold, 19 at
+slow_hot, 7 at typ, none at the fast corners. In the scratch runs before it: at slow_cold both seeds,
 and the nominal circuit too, fail gmin and source stepping (at reltol 1e-3 as well; ngspice names the
 bridge output that drives selq); typ seed 3 fails at reltol 1e-4 (it converges at 2e-4) and falls into a
 transient operating point that does not end within the bench's time. Tried without effect: itl1 500,
