@@ -1,15 +1,16 @@
 kalmod cnr: noise to carrier ratio at 48 MHz offset, 20 MHz pole (row cnr_48m)
 * Both paths with the bench DAC (Ro = 50 kohm || Co = 0.5 pF per side, noiseless ideal currents,
 * its Ro noisy), the mixer port equivalent (noiseless, G = 2.8 mS) on the pole outputs, and one on
-* mixer switch (sg13_lv_nmos w=20u l=0.13u ng=10, gate held at vcm + vsw_on; a stand-in until
-* the mixer lands) in series with each 1 pF load.
+* mixer switch, the mixer cell's own size (sg13_lv_nmos w=48u l=0.13u ng=24), with its gate held at
+* vcm + vsw_on = 1.42 V, the low end of the gate's high level in ssb (1.41-1.52 V over the corners),
+* in series with each 1 pF load.
 * CNR = 10 log10( S(48 MHz) / (2 * 0.25^2) ): S is the differential noise PSD at the I path's
 * 1 pF load; I and Q carriers (0.25 Vrms each) add coherently in the single sideband while their
 * noises add in power (architecture section 4, R8).
 .include cells/tilpf.spice
 .include cells/pole.spice
 .include benches/lib/mixer_port.sp
-.param vsw_on=0.9
+.param vsw_on=1.0
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.42
@@ -39,11 +40,11 @@ xfq iqp iqn a3qp a3qn n7qp n7qn n20qp n20qn n50qp n50qn sel2 sel1 sel0 vcm ibq v
 xpq a3qp a3qn n7qp n7qn n20qp n20qn n50qp n50qn qp qn sel2 sel1 sel0 vdd 0 pole
 xmp ip in qp qn mixer_port
 
-* on mixer switch and 1 pF load per mixer input
-xswip ip swg lip 0 sg13_lv_nmos w=20u l=0.13u ng=10
-xswin in swg lin 0 sg13_lv_nmos w=20u l=0.13u ng=10
-xswqp qp swg lqp 0 sg13_lv_nmos w=20u l=0.13u ng=10
-xswqn qn swg lqn 0 sg13_lv_nmos w=20u l=0.13u ng=10
+* on mixer switch (the mixer cell's size) and 1 pF load per mixer input
+xswip ip swg lip 0 sg13_lv_nmos w=48u l=0.13u ng=24
+xswin in swg lin 0 sg13_lv_nmos w=48u l=0.13u ng=24
+xswqp qp swg lqp 0 sg13_lv_nmos w=48u l=0.13u ng=24
+xswqn qn swg lqn 0 sg13_lv_nmos w=48u l=0.13u ng=24
 clip lip 0 1p
 clin lin 0 1p
 clqp lqp 0 1p

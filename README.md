@@ -27,14 +27,17 @@ kalmod_ctrl (pole setting decode), kalmod_cosim (the d_cosim wrapper for the ben
 
 ## Results
 
-All figures below come from one run: **CI run R1**, `bash .ci/run` (which calls `make test`) in a clean
+All figures below come from one run, **CI run R1**: `bash .ci/run` (which calls `make test`) in a clean
 clone of commit fb8d052, started 2026-12-19 22:30 UTC on an 8-core machine; its wall time is given at
-the end of the table. Source: schematic (transistors; no layout is drawn yet). Worst = the worst value
+the end of the table. The one exception is the cnr_48m row, which comes from **run R1b**: `signoff sim
+signoff/kalmod.toml cnr --corner C` at each of the five corners, 2026-12-19 23:43 UTC. R1b was run after
+the cnr bench's stand-in switch was replaced by the mixer's own (design notes B12); R1 had read
+-160.8 dBc/Hz worst with the stand-in. Source: schematic (transistors; no layout is drawn yet). Worst = the worst value
 over the corners (and seeds) that the row runs.
 
 | row | limit | worst (corner) | other corners | status |
 |---|---|---|---|---|
-| cnr_48m, CNR at 48 MHz, 20 MHz pole (dBc/Hz) | ≤ −153 | −160.8 (fast_cold) | typ −162.7, slow_cold −163.9, slow_hot −163.3, fast_hot −161.0 | met; stretch −158 met too |
+| cnr_48m, CNR at 48 MHz, 20 MHz pole (dBc/Hz), run R1b | ≤ −153 | −161.3 (fast_cold) | typ −163.9, slow_cold −165.5, slow_hot −165.7, fast_hot −161.9 | met; stretch −158 met too |
 | sideband_loss, mixer input to RF, 14 MHz (dB) | ≤ 3, typ | 1.31 (typ) | slow_hot 2.31 (not bound) | met on the schematic (the extracted core is not built) |
 | image, same run (dBc) | ≤ −30 | −69.8 (slow_cold) | typ −72.8, slow_hot −72.9, fast_hot −74.9, fast_cold −78.8 | met on the schematic |
 | im3, 4 + 5 MHz, 0.2 V peak each, 50 MHz pole (dBc) | ≤ −55 | −60.1 (slow_hot) | typ −66.1, slow_cold −63.9, fast_hot −67.2, fast_cold −70.3 | met |

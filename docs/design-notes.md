@@ -22,6 +22,8 @@ comparator output at the operating point by bench aids that release at 5 ns (its
 
 ## Baseband path (first cut: opamp, tilpf, pole; benches pm, im3, cnr, swing7, startup, rsp)
 
+Figures in this section come from the helpers' design runs on 2026-12-19 (`signoff sim` of one bench at one corner with a scratch configuration, and scratch decks, kept under build/ and not committed) unless a run is named.
+
 **B1. Op-amp common-mode offset of +37 mV** (open-loop test deck). Cause: half of the first stage's
 load was mirrored from a diode at another drain voltage, with unequal finger widths (ratio 6.5, not 5).
 Fix: equal finger widths and the whole load under the CMFB: +3 to +11 mV.
@@ -74,12 +76,21 @@ window, and A3's output common mode is not centred in it. Attempt 1 at this corn
 and B6); open. Next: a larger CP with a lower RP7 (traded against im3 at the 50 MHz setting, B6), or
 RP7 and CP corner trimming.
 
+**B12. The cnr bench's mixer switch was a stand-in.** It was w = 20 um, ng = 10, with its gate at vcm +
+0.9 V, set before the mixer existed. The mixer's switch is w = 48 um, ng = 24, and ssb puts its gate
+high at 1.41-1.52 V. Fix: the bench now uses the mixer's size, with the gate at vcm + 1.0 V = 1.42 V
+(the low end of that range). CNR went from -160.8 to -161.3 dBc/Hz worst, fast_cold (CI run R1 against
+run R1b, `signoff sim signoff/kalmod.toml cnr --corner C` at the five corners). Still a stand-in: the
+gate level is a fixed DC level, not the running LO.
+
 R_SP of the selected SP7 at slow_cold against the nx level (bench rsp, `signoff sim signoff/kalmod.toml
 rsp --corner slow_cold`, first cut): 0.10 V 0.68 ohm, 0.20 V 0.85, 0.30 V 1.15, 0.40 V 1.79, 0.45 V
 2.43, 0.50 V 3.58, 0.55 V 5.64, 0.60 V 8.55, 0.65 V 9.56, 0.70 V 7.46, 0.80 V 4.40 (rsp_max_ohm 9.56;
 3.68 at typ).
 
 ## LO generator and mixer core (first cut, ssb bench)
+
+Figures in this section come from the helpers' design runs on 2026-12-19 (`signoff sim` of one bench at one corner with a scratch configuration, and scratch decks, kept under build/ and not committed) unless a run is named.
 
 **C1. Divider stuck at its DC point.** slow_hot: the g2 gate peaked at 0.51 V and lo2 was missing.
 Cause: with both clocks low the symmetric latch ring sits on its metastable point and a symmetric
@@ -121,6 +132,8 @@ the bias cell's 10 uA branch ib_mx through an ibias pin on mixer and lo_mixer (s
 
 ## LO generator and mixer core (second cut)
 
+Figures in this section come from the helpers' design runs on 2026-12-19 (`signoff sim` of one bench at one corner with a scratch configuration, and scratch decks, kept under build/ and not committed) unless a run is named.
+
 **C10. Bias settling inside the ssb read window.** The first runs of the new gate bias read image
 -44.1 dBc, overlap 1.9 ps and loss 1.18 dB at typ (image -50.5 dBc at fast_hot). Cause: en also switched
 the bias off, and its OTA slewed 5 uA into a 1 pF Miller capacitor; after en rose, vb overshot to 0.79 V
@@ -145,6 +158,8 @@ delay nearly constant over the corners. The budget is the plan's; no row of the 
 which is at 6.93 mW against the core's 7 mW. Open.
 
 ## Calibration (first cut, cal and logic benches)
+
+Figures in this section come from the helpers' design runs on 2026-12-19 (`signoff sim` of one bench at one corner with a scratch configuration, and scratch decks, kept under build/ and not committed) unless a run is named.
 
 **K1. Trim DAC loop error.** The DAC's reference loop sat 40 mV (typ) to 190 mV (fast_hot) above its
 target, so the current per code came out 21-117 % high. Cause: the OTA's output-side input device went
