@@ -1,33 +1,23 @@
-kalmod ssb: wanted-sideband loss and image of the LO generator and mixer (rows sideband_loss, image)
-* Ideal I/Q sources at the nx nodes drive the mixer inputs through RP20 and CP (architecture section 2),
-* lo_mixer runs from a 2.8 GHz differential clock into 1 pF per RF side. Upper sideband: I = cos, Q = -sin
-* at 14 MHz, 0.25 Vrms differential at the mixer input (the sources are scaled through the loaded pole;
-* vin_vrms prints the level measured there). en rises at ten, so the LO start is in the run.
-* Figures (phasors by integration over whole 14 MHz periods after settling; 1.4 GHz = 100 x 14 MHz):
-*   loss_db    wanted sideband (1.414 GHz) of v(rfp)-v(rfn) against the mean differential I/Q input
-*              amplitude; positive = loss; ideal 25 % voltage sampling: 0.91 dB
-*   image_dbc  1.386 GHz against 1.414 GHz
-*   k          load factor: |14 MHz current into the mixer's ip| / |G (v(ip) - v(qn))|, G = 2 fLO CL
-*   vgs_max_v  largest |VGS|, |VGD| of any mixer switch and gate-bias device over the whole run
-*   overlap_ps longest time two neighbouring switches both conduct, with both inputs at a crest
-*              (vcm +/- 0.2 V, +/- 0.35 V); conduction: channel below 1 kohm (10 uA at 10 mV), from a
-*              DC sweep of a probe switch at each crest level (second review)
-*   also: cond_wmax_ps / cond_wmin_ps (widest / narrowest conduction window over the crests),
-*   lo_width_ps (gate width at half swing), skew_ps (largest deviation of a phase step from T/4),
-*   edge_ps (slowest 10-90 % gate edge), gate_low_v / gate_high_v, core_mw (vdd power of lo_mixer),
-*   ivcm_ua (DC current into the vcm pin at the operating point; gate leakage only)
-* Measures write to /dev/null, so only the figures print as name = number; each one is checked.
+kalmod ssb: wanted-sideband loss and image of the LO generator and mixer (rows sideband_loss, image, image_mismatch)
+* loss_db = input over wanted sideband (1.414 GHz) of v(rfp) - v(rfn), phasors over one whole 14 MHz
+* period (1.4 GHz = 100 x 14 MHz); k = |i(ip)| / |G (v(ip) - v(qn))| at 14 MHz, G = 2 fLO CL.
+.include cells/pole.spice
 .include cells/lo_mixer.spice
 
-.param vcm=0.42 rp=45 cp=200p cl=1p flo=1.4e9 fbb=14e6 vin_rms=0.25 kest=1.15
+.param vcm=0.42 rp=23 cp=400p cl=1p flo=1.4e9 fbb=14e6 vin_rms=0.25 kest=1.15
 .param fclk={2*flo} gmx={2*flo*cl}
-* source amplitude through the loaded pole (per side: 1 + RP (jw CP + k G (1 + j)), port equivalent;
-* kest: the k this bench measures at typ)
+* SOURCE LEVEL
+* The sources sit behind the loaded pole: per side 1 + RP (jw CP + k G (1 + j)), with 23 ohm for RP20
+* and SP (0.25 Vrms at the mixer at typ) and k as measured at typ; vin_vrms prints the level reached.
 .param hx={1 + rp*kest*gmx} hy={rp*(2*3.14159265*fbb*cp + kest*gmx)} hmag={sqrt(hx*hx + hy*hy)}
 .param asrc={sqrt(2)*vin_rms*hmag/2}
-.param ten=2n tm1=60n nper=1 tstop={tm1 + nper/fbb}
+* RUN PLAN
+* The tone settles in the pole with the LO stopped, in long steps. en rises at ten, so the LO start
+* is in the run, and the read starts 30 ns later, once the gate bias has settled.
+.param ten=20n tm1=50n nper=1 tstop={tm1 + nper/fbb}
 .csparam tstop={tstop} tm1={tm1} fbb={fbb} flo={flo} gmx={gmx} vddv={vdd}
 
+* SUPPLY, BIAS AND CLOCK
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
 * the bias cell's 10 uA branch (ib_mx), from a bench supply of its own so core_mw is lo_mixer's alone
@@ -38,25 +28,26 @@ vckp clkp 0 pulse(0 {vdd} 0 20p 20p {0.5/fclk - 20p} {1/fclk})
 vckn clkn 0 pulse(0 {vdd} {0.5/fclk} 20p 20p {0.5/fclk - 20p} {1/fclk})
 ven en 0 pwl(0 0 {ten} 0 {ten + 50p} {vdd})
 
-* I = cos, Q = -sin at the nx nodes (phase in degrees)
-vnip nxip 0 sin({vcm} {asrc} {fbb} 0 0 90)
-vnin nxin 0 sin({vcm} {asrc} {fbb} 0 0 270)
-vnqp nxqp 0 sin({vcm} {asrc} {fbb} 0 0 180)
-vnqn nxqn 0 sin({vcm} {asrc} {fbb} 0 0 0)
-rpip nxip ip {rp}
-rpin nxin in {rp}
-rpqp nxqp qp {rp}
-rpqn nxqn qn {rp}
-cpi ip in {cp/2}
-cpq qp qn {cp/2}
-* current probe into the mixer's ip
-vmip ip mip 0
+* I = cos, Q = -sin at A3's outputs, through the pole cell at its 20 MHz setting
+vnip a3ip 0 sin({vcm} {asrc} {fbb} 0 0 90)
+vnin a3in 0 sin({vcm} {asrc} {fbb} 0 0 270)
+vnqp a3qp 0 sin({vcm} {asrc} {fbb} 0 0 180)
+vnqn a3qn 0 sin({vcm} {asrc} {fbb} 0 0 0)
+vsel2 sel2 0 0
+vsel1 sel1 0 {vdd}
+vsel0 sel0 0 0
+xpi a3ip a3in n7ip n7in n20ip n20in n50ip n50in ip in sel2 sel1 sel0 vdd 0 pole
+xpq a3qp a3qn n7qp n7qn n20qp n20qn n50qp n50qn qp qn sel2 sel1 sel0 vdd 0 pole
 
+* CORE AND LOADS
+vmip ip mip 0
 xdut mip in qp qn clkp clkn en vcm rfp rfn ibias vdd 0 lo_mixer
 clp rfp 0 {cl}
 cln rfn 0 {cl}
 
-* probe switches for the conduction threshold at the crest levels (DC sweep only; gates at vgpr)
+* CONDUCTION PROBES
+* Probe switches of the mixer's size at the crest levels (vcm +/- 0.2 V, +/- 0.35 V), swept at DC:
+* conduction is a channel below 1 kohm (10 uA at 10 mV).
 vgpr gpr 0 0
 vs1 s1 0 {vcm-0.35}
 vs2 s2 0 {vcm-0.2}

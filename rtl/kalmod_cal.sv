@@ -1,28 +1,4 @@
-// kalmod_cal: start-up offset calibration of the I and Q baseband paths
-// (architecture.md section 3; design review R4, R5, R7, R10).
-//
-// With en (LO and mixer) low throughout, a 7-bit successive-approximation
-// search runs on the even codes of each 8-bit trim DAC, I and Q side by side:
-// both trial codes are applied together, and after each settle the one
-// comparator decides I, then Q, through its input mux (selq). The search runs
-// twice: once normal (c1), once with the comparator's inputs swapped and its
-// decision inverted (c2), so the comparator's offset moves the two results in
-// opposite directions. Each pass keeps the largest code whose output is still
-// below the comparator's threshold, so both err by [-1, 0) search LSB; the
-// final 8-bit code c1 + c2 + 1 (c1, c2 as 7-bit search codes) adds back half
-// a search LSB and centres the error within +/- one final LSB (R5).
-// cal_err is set when a pass ends at a range end (search code 0 or 127, R4).
-// Then the final codes are loaded, en is held low for N_END cycles and cal_meas
-// is raised for N_MEAS cycles (the benches read the residual there, R7), then
-// en and cal_done rise.
-//
-// Sign (interfaces): a larger code makes the path output more positive; the
-// comparator's comp = 1 when the chosen (p - n) > 0 after its swap.
-//
-// Timing: clk is clk_cal (26 MHz). strobe (the comparator's clock) rises at a
-// clk edge, the comparator decides on that edge and holds comp; the logic
-// samples comp one cycle later. selq and swap change only while strobe is low
-// and one cycle or more before the strobe that reads them.
+// Start-up offset calibration of the I and Q baseband paths.
 module kalmod_cal #(
     parameter int N_SETTLE = 7,   // clk cycles from a code change to the I decision, trial bits 6..4
                                   // (steps up to 64 final codes, 45 mV: the path's step response)
