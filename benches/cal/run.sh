@@ -1,0 +1,50 @@
+#!/usr/bin/env bash
+set -euo pipefail
+ROOT=$(pwd)
+DIR=${SIGNOFF_DIR:?}
+HEADER=${SIGNOFF_HEADER:?}
+NETLIST=${SIGNOFF_NETLIST:?}
+
+die() { echo "cal: $*" >&2; exit 1; }
+
+# A deck from the bench file: its title line, the corner's header, the cells, then its body. tilpf is
+# not a leaf cell of the library, so its own file is read, less its .include of the op-amp.
+deck() {
+  local body=$1 out=$2
+  {
+    head -n 1 "$body"
+    echo ".include \"$HEADER\""
+    echo ".include \"$NETLIST\""
+    echo ".include \"$DIR/tilpf.spice\""
+    [ -n "${3:-}" ] && echo "$3"
+    tail -n +2 "$body"
+  } > "$out"
+}
+
+# ngspice's own failures, as signoff reads them
+failed() {
+  grep -Eq '^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|time reversal|doAnalyses: TRAN|Unable to open' "$1"
+}
+
+grep -v '^\.include' "$ROOT/cells/tilpf.spice" > "$DIR/tilpf.spice"
+
+# TRANSIENT
+# Only figures go to stdout, because signoff judges every 'name = number' line there.
+iverilog -g2012 -P kalmod_cosim.N_SETTLE=7 -P kalmod_cosim.N_SETTLE_LSB=5 -P kalmod_cosim.N_END=10 \
+  -P kalmod_cosim.N_MEAS=4 -o "$DIR/kalmod_cosim.vvp" "$ROOT/rtl/kalmod_cal.sv" "$ROOT/rtl/kalmod_cosim.sv" \
+  > "$DIR/iverilog.log" 2>&1 || die "iverilog failed; see $DIR/iverilog.log"
+deck "$ROOT/benches/cal.sp" "$DIR/tran.sp"
+(cd "$DIR" && stdbuf -oL ngspice -b tran.sp > tran.log 2>&1) || die "the transient failed; see $DIR/tran.log"
+failed "$DIR/tran.log" && die "the transient failed; see $DIR/tran.log"
+params=$(python3 "$ROOT/benches/cal/figures.py" --params "$DIR/tran.log") || exit 1
+
+# NOISE
+# The paths' noise at the final codes, then the preamplifier alone, balanced at its threshold.
+deck "$ROOT/benches/cal/noise.sp" "$DIR/noise.sp" "$params"
+(cd "$DIR" && stdbuf -oL ngspice -b noise.sp > noise.log 2>&1) || die "the noise run failed; see $DIR/noise.log"
+failed "$DIR/noise.log" && die "the noise run failed; see $DIR/noise.log"
+deck "$ROOT/benches/cal/preamp.sp" "$DIR/preamp.sp" "$params"
+(cd "$DIR" && stdbuf -oL ngspice -b preamp.sp > preamp.log 2>&1) || die "the preamplifier run failed; see $DIR/preamp.log"
+failed "$DIR/preamp.log" && die "the preamplifier run failed; see $DIR/preamp.log"
+
+python3 "$ROOT/benches/cal/figures.py" "$DIR/tran.log" "$DIR"
