@@ -231,3 +231,88 @@ maximum step with the edge breakpoints aborted (5 and 10 ns). The settle counts 
 response leaves 0.07 and 0.13 mV of settling error at N_SETTLE 7 and N_SETTLE_LSB 5). Open: with 100
 cal runs the sign-off run exceeds 200 core-minutes; a comparator with a preamplifier before the latch
 (a larger signal at the decision, which a looser tolerance resolves) is the next try.
+
+## LO generator and core (third cut, for the 3.08 GHz margin, and the first layout)
+
+Figures in this section come from design runs of 2026-12-20 (`signoff sim` of one bench at one corner with a
+scratch configuration that adds the bench, kept under build/ and not committed) unless a run is named.
+
+**C14. The divider's select changed inside the phase window at 3.08 GHz.** At slow_hot, bb changed 230-290 ps
+after ckn rose, inside the next 162 ps clkp half period, so the phase NAND glitched; the first cut's shortening
+delay had partly hidden this. Cause: the latch's rising node was pulled up only by the 3 um keeper. Fix: a
+clocked-inverter latch whose PMOS clock is taken from the clock NAND's own output (ckpb). With en = 0 both latches
+are then opaque, which avoids the failure of C3. Keepers are now 1 um and the reset 2 um.
+
+**C15. The short pulse died in the six-gate chain.** With the old chain, wire loads and the new latch, the gates
+reached only 0.67 V under the level needed at slow_hot. Cause: the 93 ps shortened clock passed six gates. Fix:
+the phases are cut from full-width clocks and the start is delayed at the final NAND2 (y and yd), so only that
+gate and the driver carry the short pulse.
+
+**C16. Gate delays in the start delay (row lo_margin, attempt 1 at slow_cold).** With two inverters alone the
+delay grew 1.6x at slow_hot and the phases did not form there (-0.03 V). Fix: part of the delay is an rppd-MIM RC
+between the two inverters. lo_margin (high margin of the phases at 3.08 GHz): typ 0.169 V, slow_hot 0.039 V,
+fast_cold 0.251 V, fast_hot 0.223 V, slow_cold -0.221 V (not met: the two inverters slow about 1.7x there).
+
+**C17. Start-delay variants tried and not adopted.** The RC driven from the phase NAND (too weak at slow_cold,
+-0.26 V); a shared delayed clock through a 3 kohm RC (stayed high at slow_cold); a second phase gate to drive the
+RC (doubled the select load, and the divider stopped at slow_cold); the RC straight into the final NAND's gate
+(its threshold set the delay: slow_hot overlapped by 11.9 ps, by 8.6 ps with a 24 um PMOS on that input, and
+slow_cold missed by 46 mV); the old shortened clock into one large NAND2 (slow_hot -0.54 V).
+
+**C18. The core draws 9.79 mW at typ against its 7 mW budget** (ssb core_mw; 12.4-12.7 mW at the fast corners).
+The larger final NAND2, the delay path and the clocked-inverter latch add switched capacitance. A trimmed
+version left 12 mV at slow_hot and overlapped by 6 ps at typ. Open.
+
+**C19. LVS refuses the estimated wire loads** (cw_*) as ideal elements, so they go out of the schematic in the
+change that makes LVS match.
+
+**C20. Layout traps on this kit.** The generator joins gates only (conn_gates 1), not fingers. A single 0.13 um
+finger's gate pad breaks M1.d, so the pads are widened in the script. Wells of separate devices need 3.5 um
+(NW.b1, NBL.c). Generator vias on narrow devices break M2.b and M2.d, so they are off. The middle metals of a via
+stack need 0.144 um2 (M3.d, M4.d). Magic writes the resistors without EXTBlock.
+
+**C21. The mixer's gate-bias loop had 43-45 degrees with en low** (bench loops at typ: 45.2 degrees with en low,
+65.7 with en high). With en low the replica is off and xmk sinks only the level-shift branch's 10 uA, so the
+compensating zero (1.2 kohm, sized for 1/gm at 130 uA) no longer cancels the right-half-plane zero. Fix: 3.3 kohm
+(rppd 1 x 12 um), a zero in the left half-plane: 57.9 to 61.8 degrees with en low and 70.0 to 74.8 with en high
+over the five corners (the loop alone from a scratch deck of the mixer cell, T = H / (1 - H) as in bench loops).
+
+## Calibration (second cut: preamplifier, power-up ramp, decision noise)
+
+Figures in this section come from design runs of 2026-12-20 (`signoff sim` with a scratch configuration holding
+the new benches, two seeds a corner) unless a run is named.
+
+**K14. A preamplifier lets reltol 1e-3 decide right (R12).** The comparator has a two-stage, resistively loaded,
+PMOS-input preamplifier ahead of the latch, which biases itself (Iref = (vdd - VSG)/Rref, about 9 uA at typ), so
+there is no new pin. Gain at the decision point: 104-108 at typ, 128-137 at the cold corners, 69-74 at fast_hot,
+50-61 at slow_hot. Bench cmpth reads threshold_err_mv 0.0047 (typ), 0.023 (slow_cold), 0.014 (slow_hot), 0.0047
+(fast_cold), 0.0047 (fast_hot). The cal transient now runs at reltol 1e-3.
+
+**K15. The first preamplifier did not recover within one cycle.** With its pairs at l = 0.5 um, the Q threshold
+moved by +/-0.35 mV with the sign of the I decision before it. Cause: stage 2's gates on stage 1's 120 kohm load
+gave a 10 ns time constant against the 38.5 ns cycle. Fix: pairs at l = 0.25 um and a 2 um latch pair; the memory
+left at the Q strobe is 1 uV at typ and 18 uV at slow_cold. A 24 fF capacitor across stage 2, tried against
+noise, raised the memory to 0.23 mV at slow_cold and was removed.
+
+**K16. `tran ... uic` stops at the initial timepoint with any XSPICE device** ("Timestep too small"). Fix: every
+source ramps from 0 with no uic, so the transient's initial point is the unpowered all-zero state.
+
+**K17. KLU is slower in the cal transient** (77 s against 50 s with Sparse at typ). Sparse is kept.
+
+**K18. Timestep too small at fast_hot seed 1** (2.154 us, node ibias). Cause: the bench's ideal 10 uA source
+into the bias cell's NMOS diode leaves a node with almost no capacitance. Fix in the bench: 0.5 pF as the
+source's output capacitance (the same seed then reads 0.805 mV).
+
+**K19. The noise circuit at the final codes has no usable DC point, and its preamplifier is saturated there.**
+gmin and source stepping fail as in K12, at typ too, and at the final codes the preamplifier's own offset
+saturates it (balance point -6.0 mV at slow_cold seed 2). Fix: two decks. The paths' noise at the final codes
+uses ngspice's transient operating point (optran, DC sources); the preamplifier alone is balanced by a .dc zero
+crossing. The comparator is placed first in every deck, so that it draws the same mismatch sample.
+
+**K20. The decision noise is 0.20-0.31 mV rms**, at or just over the 0.3 mV share of the plan at slow_hot. In one
+fast_hot run about half came from the path (A2's pair, RP) inside the preamplifier's bandwidth and about 40 %
+from stage 1. The bandwidth cannot be narrowed without losing the one-cycle recovery of K15. The latch's own
+share is not simulated: it is taken as 1 mV rms (above kT/C of its ~10 fF nodes, 0.64 mV) referred through the
+preamplifier's gain, about 1 % of sigma.
+
+**K21. Editing a bench script while signoff runs it breaks the run**, because bash reads a script as it goes.
