@@ -2,8 +2,10 @@
 #   make sim CORNER=typ|slow|fast TEMP=-40..105 VDD=1.08..1.32   whole modulator (bench power)
 #   make cal SEED=N                                             calibration, mismatch draw N (2 samples)
 #   make logic                                                  the calibration logic's own bench
-#   make test                                                   input cases + the whole sign-off run
-#   make layout | make pex | make model                         not built yet (exit non-zero)
+#   make test                                                   input cases, the drawing, every sign-off run
+#   make layout                                                 lo_mixer drawn by Magic, then DRC
+#   make pex                                                    LVS and the C-only extraction of lo_mixer
+#   make model                                                  not built yet (exit non-zero)
 SHELL   := /bin/bash
 CONFIG  := signoff/kalmod.toml
 CORNER  ?= typ
@@ -12,7 +14,8 @@ VDD     ?= 1.2
 SEED    ?= 1
 JOBS    ?= $(shell nproc)
 
-.PHONY: sim cal logic test cases signoff pending layout pex model clean
+.PHONY: sim cal logic test cases signoff pending layout pex model clean draw
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Inputs are checked when make reads this file, before any run starts or any folder is emptied, so
 # that bad input gives one line and a non-zero exit and loses nothing.
@@ -29,7 +32,10 @@ ifneq ($(filter cal,$(MAKECMDGOALS)),)
   endif
 endif
 ifneq ($(filter layout pex,$(MAKECMDGOALS)),)
-  $(error kalmod: 'make layout' and 'make pex' are not built yet: lo_mixer is not drawn (signoff/pending lists it))
+  KIT_CHECK := $(shell scripts/args.sh kit 2>&1)
+  ifneq ($(.SHELLSTATUS),0)
+    $(error $(KIT_CHECK))
+  endif
 endif
 ifneq ($(filter model,$(MAKECMDGOALS)),)
   $(error kalmod: 'make model' is not built yet: the real-number model is later work (signoff/pending lists it))
@@ -53,7 +59,9 @@ cases:
 # whatever came before. It fails if a case fails (listed misses aside) or signoff says FAIL or ERROR.
 test:
 	@rc=0; bash scripts/run_cases.sh || rc=1; \
+	 $(MAKE) -s draw || rc=1; \
 	 signoff run $(CONFIG) -j $(JOBS) || rc=1; \
+	 signoff run signoff/lo_mixer.toml -j $(JOBS) || rc=1; \
 	 $(MAKE) -s pending; exit $$rc
 
 signoff:
@@ -63,7 +71,20 @@ pending:
 	@echo "---- signoff/pending: rows not met yet, and parts not built yet ----"
 	@cat signoff/pending
 
-layout pex model:
+# The layout is drawn into build/layout, where signoff's DRC and LVS read it.
+draw:
+	@mkdir -p build/layout
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/lo_mixer.tcl > build/layout/magic.log 2>&1 \
+	   || { tail -5 build/layout/magic.log; echo "kalmod: Magic failed to draw lo_mixer (build/layout/magic.log)" >&2; exit 1; }
+
+layout: draw
+	@signoff run signoff/lo_mixer.toml --only drc -j 1 --out build/layout/drc
+
+pex: layout
+	@signoff run signoff/lo_mixer.toml --only lvs,pex -j 1 --out build/layout/pex
+	@signoff extract signoff/lo_mixer.toml lo_mixer
+
+model:
 	@false
 
 clean:

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # args.sh - checks the inputs of `make sim` and `make cal` before anything runs or is emptied.
-# usage: args.sh sim CORNER TEMP VDD | args.sh cal SEED
+# usage: args.sh sim CORNER TEMP VDD | args.sh cal SEED | args.sh kit
 # Prints the signoff corner name (sim) or nothing (cal) on success; one line on stderr and exit 2 on
 # bad input. The kit must be under $PDK_ROOT/ihp-sg13g2.
 set -u
@@ -34,5 +34,6 @@ case "${1:-}" in
     [[ "$seed" =~ ^[0-9]+$ ]] || die "SEED='$seed' is not a positive integer"
     [ "${#seed}" -le 9 ] || die "SEED=$seed is too large (at most 9 digits)"
     [ "$((10#$seed))" -ge 1 ] || die "SEED='$seed' is not a positive integer" ;;
-  *) die "usage: args.sh sim CORNER TEMP VDD | args.sh cal SEED" ;;
+  kit) ;;
+  *) die "usage: args.sh sim CORNER TEMP VDD | args.sh cal SEED | args.sh kit" ;;
 esac
