@@ -1,37 +1,22 @@
-* trim_idac -- 8-bit differential offset-trim current DAC, one path (I or Q); architecture section 3
-* ports: d7 d6 d5 d4 d3 d2 d1 d0 outp outn ibias vdd vss
-*   d7..d0  code, offset binary: 128 = zero; code > 128 makes i(outp) - i(outn) more positive
-*   outp/outn  current sourced into the filter's inputs iinp/iinn (tilpf)
-*   i(outp) - i(outn) = 2 Iu (code - 128), Iu = 87.5 nA: 175 nA per code = 0.7 mV per code at the
-*   mixer input through Rt = 4 kohm. Search range (even codes 0..254): -89.6 .. +88.2 mV.
-* Unit current from an rppd replica of R1 (R4): a loop forces vr across Rr = 9 x R1 (nine segments
-*   drawn like R1, rppd w=2u l=30.6u), so Iref = vr/Rr and the mV per code, Iu x Rt, follow
-*   vr x R1/Rr: the filter's resistor corner cancels. vr = vdd x Rb/(Ra+Rb) + 10 uA x (Ra || Rb)
-*   (0.1 V + 0.1 V at typ): half follows vdd, half rppd's sheet, and the corners pair low vdd with
-*   high R, so vr, and the mV per code, hold near 0.2 V / 0.7 mV at every corner (see bias.spice).
-* Array: binary-weighted PMOS sources from the one gate node vbp, one instance per bit with 2^k unit
-*   widths (one mismatch draw per bit, with an area that scales as 2^k units would), each steered
-*   by a PMOS pair to outp (d = 1) or outn (d = 0); one fixed unit to outn puts zero at 128.
-*   The array sources 256 Iu = 22.4 uA in all, 11.2 uA per side at every code; NMOS sinks of
-*   96 Iu per side take 8.4 uA back, so the filter's inputs see +2.8 uA per side, constant.
-* assumes: outp/outn sit near the filter's input common mode (~0.42-0.45 V); 10 uA sourced into
-*   ibias; d7..d0 at 0 / vdd (static during a decision).
 .subckt trim_idac d7 d6 d5 d4 d3 d2 d1 d0 outp outn ibias vdd vss
 
-* ---- bias: the bench's 10 uA ----
+* BIAS
 xmb0 ibias ibias vss vss sg13_lv_nmos w=4u l=4u ng=1       ; 10 uA diode, long: mirror accuracy
 xmb1 pg ibias vss vss sg13_lv_nmos w=4u l=4u ng=1          ; 10 uA into the PMOS diode
 xmb2 pg pg vdd vdd sg13_lv_pmos w=8u l=4u ng=2             ; PMOS diode
 xmb3 vr pg vdd vdd sg13_lv_pmos w=8u l=4u ng=2             ; 10 uA into the vr divider: the R-tracking half
 xmb4 otail pg vdd vdd sg13_lv_pmos w=8u l=4u ng=2          ; 10 uA OTA tail
 
-* ---- vr = 0.2 V: divider from vdd with 10 uA injected; filtered ----
+* REFERENCE VOLTAGE
+* vr = vdd Rb/(Ra + Rb) + 10 uA (Ra || Rb), 0.1 V + 0.1 V at typ: half follows vdd and half rppd's sheet,
+* and the corners pair low vdd with high R, so the mV per code hold near 0.7 at every corner.
 xra vdd vr vss rppd w=1u l=460u                            ; Ra = 120 kohm: with Rb, vdd x 0.0833
 xrb vr vss vss rppd w=1u l=42.5u                           ; Rb = 10.9 kohm: Ra || Rb = 10 kohm, x 10 uA = 0.1 V
 xcr vr vss cap_cmim w=40u l=40u                            ; 2.4 pF: 6.6 MHz with 10 kohm, supply and kick filter
 
-* ---- V-to-I loop: forces vr across Rr. OTA (PMOS pair at 0.2 V) -> NMOS xm2 -> PMOS diode xmpd ->
-*      xmref into Rr. The array's large gate node vbp stays outside the loop (copy xm2b -> xmpd2). ----
+* CURRENT LOOP
+* The loop forces vr across Rr = 9 x R1 drawn like R1, so the unit current times Rt tracks vr and the
+* filter's resistor corner cancels. The array's large gate node vbp stays outside the loop.
 xma1 oa vr otail otail sg13_lv_pmos w=4u l=1u ng=1         ; diode side: vr (non-inverting for o1)
 xma2 o1 vfb otail otail sg13_lv_pmos w=4u l=1u ng=1        ; output side: vfb up -> o1 down -> Iref down
 xma3 oa oa vss vss sg13_lv_nmos w=2u l=2u ng=1             ; NMOS mirror load, 5 uA: same density as xm2,
@@ -52,7 +37,7 @@ xrr9 r8 vss vss rppd w=2u l=30.6u
 xm2b vbp o1 vss vss sg13_lv_nmos w=2u l=2u ng=1             ; copy of xm2: Iref into the array's diode
 xmpd2 vbp vbp vdd vdd sg13_lv_pmos w=32u l=8u ng=64        ; array diode, 64 units (same L as the array)
 
-* ---- code complements ----
+* CODE COMPLEMENTS
 xi7p d7b d7 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1       ; static inverters, minimum size
 xi7n d7b d7 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xi6p d6b d6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -70,8 +55,9 @@ xi1n d1b d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xi0p d0b d0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xi0n d0b d0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* ---- array: unit = one finger w 0.5u / l 8u at 87.5 nA (Vov ~0.25 V: low gm/I for matching); bit k =
-*      2^k fingers of the same width (equal fingers: no narrow-width error between bits) ----
+* ARRAY
+* Unit: one finger w 0.5u / l 8u at 87.5 nA; bit k has 2^k equal fingers, so no narrow-width error
+* separates the bits.
 xs7 s7 vbp vdd vdd sg13_lv_pmos w=64u l=8u ng=128            ; bit 7: 128 units, 11.2 uA
 xs6 s6 vbp vdd vdd sg13_lv_pmos w=32u l=8u ng=64           ; bit 6: 64 units
 xs5 s5 vbp vdd vdd sg13_lv_pmos w=16u l=8u ng=32           ; bit 5: 32 units
@@ -81,7 +67,8 @@ xs2 s2 vbp vdd vdd sg13_lv_pmos w=2u l=8u ng=4            ; bit 2: 4 units
 xs1 s1 vbp vdd vdd sg13_lv_pmos w=1u l=8u ng=2            ; bit 1: 2 units
 xs0 s0 vbp vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1           ; bit 0: 1 unit
 xsz outn vbp vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1         ; fixed unit to outn: zero at code 128
-* steering pairs: PMOS, gate low conducts; d = 1 -> outp. Small: <= 11 uA, >= 0.5 V of VSG
+* STEERING PAIRS
+* d = 1 steers a bit to outp.
 xw7p s7 d7b outp vdd sg13_lv_pmos w=2u l=0.13u ng=1        ; bit 7 pair, 11.2 uA
 xw7n s7 d7 outn vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xw6p s6 d6b outp vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -99,7 +86,8 @@ xw1n s1 d1 outn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xw0p s0 d0b outp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xw0n s0 d0 outn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* ---- common-mode return: 96 Iu = 8.4 uA sunk from each side, from the same Iref ----
+* COMMON-MODE RETURN
+* 96 units (8.4 uA) sunk from each side, so the filter's inputs see a constant +2.8 uA per side.
 xmk0 kg vbp vdd vdd sg13_lv_pmos w=32u l=8u ng=64          ; 64 units = 5.6 uA into the NMOS diode
 xmk1 kg kg vss vss sg13_lv_nmos w=8u l=2u ng=2             ; NMOS diode, Vov ~0.12 V: sinks need only ~0.2 V
 xmkp outp kg vss vss sg13_lv_nmos w=12u l=2u ng=3          ; 1.5 x: 8.4 uA from outp, own instance
