@@ -1,25 +1,32 @@
 kalmod im3: baseband IM3 at the mixer input, 50 MHz pole (row im3)
-* Both paths, upper-sideband two-tone drive (I = cos w1t + cos w2t, Q = -sin w1t - sin w2t) from
-* the bench DAC (Ro = 50 kohm || Co = 0.5 pF per side), mixer off with its port equivalent on the
-* pole outputs. The DAC amplitude per tone is set from an .ac of the same circuit so that each tone
-* is 0.2 V peak differential at the I mixer input; tone_v prints the level the transient reaches.
-* im3_dbc = 20 log10(max(|V(2f1-f2)|, |V(2f2-f1)|) / min(|V(f1)|, |V(f2)|)), V = v(ip) - v(in),
-* from a DFT over exactly 1 us (4 and 5 periods) after 1 us of settling.
+* im3_dbc = 20 log10 of the larger third-order product (3 or 6 MHz) over the smaller tone (4, 5 MHz) of v(ip) - v(in).
 .include cells/tilpf.spice
 .include cells/pole.spice
+.include cells/bias.spice
 .include benches/lib/mixer_port.sp
-.param f1=4meg f2=5meg vtone=0.2
-.param a1=25u a2=25u dacac=0
 
+* TONES
+* Upper-sideband two-tone drive (I = cos w1t + cos w2t, Q = -sin w1t - sin w2t), each tone 0.2 V peak
+* differential at the I mixer input; the DAC amplitudes come from an .ac of the same circuit. kmix is
+* the top of ssb's measured load factor (1.02-1.19).
+.param f1=4meg f2=5meg a1=25u a2=25u dacac=0 kmix=1.2 nsig=0
+
+* SUPPLY, BIAS AND SELECT
 vdd vdd 0 {vdd}
-vcm vcm 0 0.42
+vbb vbb 0 {vdd}
+ib vbb ibias dc 10u
+xbias ibias vcm ib_fi ib_fq ib_ti ib_tq ib_mx vdd 0 bias
+* the trim DACs' and the mixer's branches end in their blocks' NMOS diodes
+xdti ib_ti ib_ti 0 0 sg13_lv_nmos w=4u l=4u
+xdtq ib_tq ib_tq 0 0 sg13_lv_nmos w=4u l=4u
+xdmx ib_mx ib_mx 0 0 sg13_lv_nmos w=4u l=2u
 vs2 sel2 0 0
 vs1 sel1 0 0
 vs0 sel0 0 {vdd}
-ibi vdd ibi dc 10u
-ibq vdd ibq dc 10u
 
-* bench DAC: 100 uA per side plus the two tones (sin with 90 degrees phase = cos)
+* BENCH DAC
+* 100 uA per side plus the tones, Ro = 50 kohm to a quiet 0.42 V, Co = 0.5 pF
+vret ret 0 0.42
 idip 0 iip dc 100u ac {dacac/2} sin(100u {a1} {f1} 0 0 90)
 idin 0 iin dc 100u ac {dacac/2} 180 sin(100u {-a1} {f1} 0 0 90)
 idqp 0 iqp dc 100u ac {dacac/2} 90 sin(100u {-a1} {f1} 0 0 0)
@@ -28,26 +35,50 @@ idip2 0 iip sin(0 {a2} {f2} 0 0 90)
 idin2 0 iin sin(0 {-a2} {f2} 0 0 90)
 idqp2 0 iqp sin(0 {-a2} {f2} 0 0 0)
 idqn2 0 iqn sin(0 {a2} {f2} 0 0 0)
-rdip iip vcm 50k
-rdin iin vcm 50k
-rdqp iqp vcm 50k
-rdqn iqn vcm 50k
+rdip iip ret 50k
+rdin iin ret 50k
+rdqp iqp ret 50k
+rdqn iqn ret 50k
 cdip iip 0 0.5p
 cdin iin 0 0.5p
 cdqp iqp 0 0.5p
 cdqn iqn 0 0.5p
 
-xfi iip iin a3ip a3in n7ip n7in n20ip n20in n50ip n50in sel2 sel1 sel0 vcm ibi vdd 0 tilpf
+* PATHS AND MIXER LOAD
+xfi iip iin a3ip a3in n7ip n7in n20ip n20in n50ip n50in sel2 sel1 sel0 vcm ib_fi vdd 0 tilpf
 xpi a3ip a3in n7ip n7in n20ip n20in n50ip n50in ip in sel2 sel1 sel0 vdd 0 pole
-xfq iqp iqn a3qp a3qn n7qp n7qn n20qp n20qn n50qp n50qn sel2 sel1 sel0 vcm ibq vdd 0 tilpf
+xfq iqp iqn a3qp a3qn n7qp n7qn n20qp n20qn n50qp n50qn sel2 sel1 sel0 vcm ib_fq vdd 0 tilpf
 xpq a3qp a3qn n7qp n7qn n20qp n20qn n50qp n50qn qp qn sel2 sel1 sel0 vdd 0 pole
-xmp ip in qp qn mixer_port
+xmp ip in qp qn mixer_port k={kmix}
+
+* OPERATING-POINT GUESSES
+* The transient starts with both I tones at their crest (nsig = 1), 4 kohm x 2 (a1 + a2) differential.
+.param vsig={nsig*4k*(a1+a2)}
+.nodeset v(xfi.a1p)={0.42+vsig} v(xfi.a1n)={0.42-vsig} v(a3ip)={0.42+vsig} v(a3in)={0.42-vsig}
+.nodeset v(n50ip)={0.42+vsig} v(n50in)={0.42-vsig} v(ip)={0.42+vsig} v(in)={0.42-vsig}
 
 .option method=gear reltol=1e-4
-.save v(ip) v(in)
 .control
 set num_threads=1
-* 1. small-signal gain from the DAC's differential current to the I mixer input at f1, f2
+
+* OPERATING POINT
+* Every op-amp's output common mode must sit within 50 mV of vcm, or no figure is printed.
+op
+let ok = 1
+let vc = v(vcm)
+foreach cm xfi.a1 xfi.a2 xfq.a1 xfq.a2 a3i a3q
+  let e = abs((v({$cm}p) + v({$cm}n))/2 - vc)
+  if e > 0.05
+    echo "im3 bench: $cm output common mode off vcm by $&e V"
+    let ok = 0
+  end
+end
+if ok = 0
+  quit 1
+end
+
+* DAC AMPLITUDES
+* small-signal gain from the DAC's differential current to the I mixer input at f1 and f2
 alterparam dacac=1
 reset
 ac lin 3 4meg 5meg
@@ -57,8 +88,12 @@ let am2 = 0.2/g[2]/2
 alterparam dacac=0
 alterparam a1=$&am1
 alterparam a2=$&am2
+alterparam nsig=1
 reset
-* 2. two-tone transient; 1 us settling, 1 us window
+
+* TRANSIENT
+* 1 us of settling, then a DFT over exactly 1 us (4 and 5 tone periods)
+save v(ip) v(in)
 tran 0.5n 2u 1u 1n
 linearize v(ip) v(in)
 let vd = v(ip) - v(in)

@@ -1,22 +1,20 @@
 kalmod pm: phase margins of the filter and CMFB loops, loaded -3 dB frequency (rows pm_filter, pm_cmfb)
-* Both paths (I and Q) with the mixer port equivalent (G = 2.8 mS, R2) on the pole outputs and
-* the bench DAC (Ro = 50 kohm || Co = 0.5 pF per side). pole_mhz = 7 | 20 | 50 selects the setting.
-* filter_pm_deg: least margin of
-*   - the loop through A3's output, probed at a3 (A3's own loop via SP and C3_x, with the
-*     Tow-Thomas loop through A2), differential, Middlebrook double injection;
-*   - the multi-feedback loop probed at the selected nx_x (C3_x and RF_x, through SFc/SFr);
-*   - A1's and A2's own loops: their outputs are inside tilpf, so they are probed on replica
-*     loops of the opamp cell with tilpf's kit passives (R1||C1 with R2; R4||C2 with R2, RF, R3).
-*   Middlebrook: Tv = -v(a)/v(b) (voltage injected in series, a = driving side, b = loaded side),
-*   Ti = i_return / i_load (current injected into b), T = (Tv Ti - 1) / (Tv + Ti + 2).
-* cmfb_pm_deg: least margin of the common-mode loops of A1, A2, A3 (I path) in place: the CMFB
-*   amplifier compares the sensed output CM with vcm through a symmetric pair, so the output CM
-*   follows vcm as H = T / (1 + T): T = H / (1 - H).
-* a3_loop_6mhz_db: |T| at a3 at 6 MHz. rt_path_ohm: |v(ip) - v(in)| / (2 dI) at 10 kHz.
-* PM = 180 + phase(T) at each crossing of |T| = 1 (first and last); the least is printed.
+* filter_pm_deg and cmfb_pm_deg are the least margins, 180 + phase(T) at each downward crossing of |T| = 1.
 .include cells/tilpf.spice
 .include cells/pole.spice
+.include cells/bias.spice
 .include benches/lib/mixer_port.sp
+
+* LOOPS
+* Differential loops by Middlebrook double injection, Tv = -v(a)/v(b) (a the driving side, b the
+* loaded side), Ti = i_return / i_load, T = (Tv Ti - 1) / (Tv + Ti + 2): A3's loop at a3 (SP, C3_x and
+* the Tow-Thomas loop through A2), the multi-feedback loop at the selected nx_x, and A1's and A2's own
+* loops on replicas with tilpf's kit passives. Common-mode loops of A1, A2, A3 (I path) in place: the
+* output CM follows vcm as H = T / (1 + T), so T = H / (1 - H). a3_loop_6mhz_db is |T| at a3 at
+* 6 MHz; rt_path_ohm is |v(ip) - v(in)| / (2 dI) at 10 kHz. kmix is the top of ssb's measured load
+* factor (1.02-1.19).
+
+* SETTING
 .param pole_mhz=20
 .param s2={pole_mhz < 10 ? vdd : 0}
 .param s1={(pole_mhz > 10) && (pole_mhz < 30) ? vdd : 0}
@@ -25,26 +23,33 @@ kalmod pm: phase margins of the filter and CMFB loops, loaded -3 dB frequency (r
 .param v20={(pole_mhz > 10) && (pole_mhz < 30) ? 1 : 0}
 .param v50={pole_mhz > 30 ? 1 : 0}
 * AC switches of the six runs
-.param va=0 ia=0 vx=0 ix=0 vcmac=0 dacac=0
+.param va=0 ia=0 vx=0 ix=0 vcmac=0 dacac=0 kmix=1.2
 
+* SUPPLY, BIAS AND SELECT
+* vcm is the bias cell's, with the common-mode probe in series; the replicas take the trim DACs'
+* 10 uA branches
 vdd vdd 0 {vdd}
-vcm vcm 0 dc 0.42 ac {vcmac}
+vbb vbb 0 {vdd}
+ib vbb ibias dc 10u
+xbias ibias vcmb ibi ibq ibr1 ibr2 ib_mx vdd 0 bias
+xdmx ib_mx ib_mx 0 0 sg13_lv_nmos w=4u l=2u
+vcm vcm vcmb dc 0 ac {vcmac}
 vs2 sel2 0 {s2}
 vs1 sel1 0 {s1}
 vs0 sel0 0 {s0}
-ibi vdd ibi dc 10u
-ibq vdd ibq dc 10u
 
-* bench DAC, per side: 100 uA Norton source, Ro = 50 kohm (to the nominal input level) || Co = 0.5 pF;
-* upper-sideband drive for the -3 dB run: I = cos, Q = -sin (Q leads by 90 degrees)
+* BENCH DAC
+* per side 100 uA, Ro = 50 kohm to a quiet 0.42 V, Co = 0.5 pF; upper-sideband drive for the -3 dB
+* run: I = cos, Q = -sin (Q leads by 90 degrees)
+vret ret 0 0.42
 idip 0 iip dc 100u ac {dacac/2}
 idin 0 iin dc 100u ac {dacac/2} 180
 idqp 0 iqp dc 100u ac {dacac/2} 90
 idqn 0 iqn dc 100u ac {dacac/2} 270
-rdip iip vcm 50k
-rdin iin vcm 50k
-rdqp iqp vcm 50k
-rdqn iqn vcm 50k
+rdip iip ret 50k
+rdin iin ret 50k
+rdqp iqp ret 50k
+rdqn iqn ret 50k
 cdip iip 0 0.5p
 cdin iin 0 0.5p
 cdqp iqp 0 0.5p
@@ -76,11 +81,10 @@ xfq iqp iqn a3qp a3qn n7qp n7qn n20qp n20qn n50qp n50qn sel2 sel1 sel0 vcm ibq v
 xpq a3qp a3qn n7qp n7qn n20qp n20qn n50qp n50qn qp qn sel2 sel1 sel0 vdd 0 pole
 
 * mixer port equivalent
-xmp ip in qp qn mixer_port
+xmp ip in qp qn mixer_port k={kmix}
 
 * replica of A1's loop: opamp, R1 || C1 from each output to the opposite input, R2 into A2's
 * virtual ground (vcm), DAC Ro || Co and the sink's drain capacitance at the inputs
-ibr1 vdd ibr1 dc 10u
 xr1 r1ip r1in r1ap r1an vcm ibr1 vdd 0 opamp size=1
 vr1p r1bp r1ap dc 0 ac {va}
 vr1n r1bn r1an dc 0 ac {va} 180
@@ -92,14 +96,13 @@ xr1c1p r1bn r1ip cap_cmim w=51.5u l=51.5u
 xr1c1n r1bp r1in cap_cmim w=51.5u l=51.5u
 xr1r2p r1bn vcm 0 rppd w=2u l=30.6u
 xr1r2n r1bp vcm 0 rppd w=2u l=30.6u
-rr1dp r1ip vcm 50k
-rr1dn r1in vcm 50k
+rr1dp r1ip ret 50k
+rr1dn r1in ret 50k
 cr1dp r1ip 0 0.7p
 cr1dn r1in 0 0.7p
 
 * replica of A2's loop: opamp, R4 || C2 feedback, R2 and RF from low-impedance nodes (vcm) at
 * the inputs, R3 into A3's virtual ground (vcm) at the outputs
-ibr2 vdd ibr2 dc 10u
 xr2 r2ip r2in r2ap r2an vcm ibr2 vdd 0 opamp size=1
 vr2p r2bp r2ap dc 0 ac {va}
 vr2n r2bn r2an dc 0 ac {va} 180
@@ -116,10 +119,31 @@ xr2rfn r2in vcm 0 rppd w=2u l=30.3u
 xr2r3p r2bp vcm 0 rppd w=2u l=30.6u
 xr2r3n r2bn vcm 0 rppd w=2u l=30.6u
 
+* OPERATING-POINT GUESSES
+* the replicas' outputs beyond their probes, near vcm at each corner
+.nodeset v(r1bp)={0.585-0.125*vdd} v(r1bn)={0.585-0.125*vdd}
+.nodeset v(r2bp)={0.585-0.125*vdd} v(r2bn)={0.585-0.125*vdd}
+
 .control
 set num_threads=1
 option gmin=1e-15
+
+* OPERATING POINT
+* Every op-amp's output common mode must sit within 50 mV of vcm, or no figure is printed.
 op
+let ok = 1
+let vc = v(vcm)
+foreach cm xfi.a1 xfi.a2 xfq.a1 xfq.a2 ta3 a3q r1a r2a
+  let e = abs((v({$cm}p) + v({$cm}n))/2 - vc)
+  if e > 0.05
+    echo "pm bench: $cm output common mode off vcm by $&e V"
+    let ok = 0
+  end
+end
+if ok = 0
+  quit 1
+end
+
 * run 1: voltage injection (a3, replicas); run 2: current injection
 alterparam va=1
 reset
@@ -173,11 +197,11 @@ let ir = ac2.i(vr2p)-ac2.i(vr2n)
 let ti = ir/(2-ir)
 let t_a2 = (tv*ti-1)/(tv+ti+2)
 * --- common-mode loops: T = H / (1 - H) ---
-let h = (ac5.v(xfi.a1p)+ac5.v(xfi.a1n))/2
+let h = (ac5.v(xfi.a1p)+ac5.v(xfi.a1n))/2/ac5.v(vcm)
 let t_c1 = h/(1-h)
-let h = (ac5.v(xfi.a2p)+ac5.v(xfi.a2n))/2
+let h = (ac5.v(xfi.a2p)+ac5.v(xfi.a2n))/2/ac5.v(vcm)
 let t_c2 = h/(1-h)
-let h = (ac5.v(ta3p)+ac5.v(ta3n))/2
+let h = (ac5.v(ta3p)+ac5.v(ta3n))/2/ac5.v(vcm)
 let t_c3 = h/(1-h)
 let hp = ac6.v(ip)-ac6.v(in)
 

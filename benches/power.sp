@@ -1,66 +1,92 @@
-kalmod power: the whole modulator, DAC to RF, LO on (row power; make sim)
-* Both paths on transistors (tilpf, pole, trim DACs at mid-scale, comparator idle, bias, lo_mixer),
-* 20 MHz pole, 2.8 GHz clock, a 3.5 MHz upper-sideband I/Q tone (I = cos, Q = -sin) from the bench
-* DAC at 0.25 Vrms differential at the mixer input; 1 pF per RF side.
-* power_mw  = vdd * mean supply current over one whole tone period after settling (the DAC and the
-*             clock source are bench parts and are not counted)
-* gain_db   = wanted sideband at 1.4035 GHz (rfp - rfn) against the I mixer input at 3.5 MHz
-* image_dbc = 1.3965 GHz against the wanted; loft_dbc = 1.4 GHz against the wanted
-* vin_vrms  = the I path's differential level at the mixer input (0.25 Vrms aimed for)
-* dac_share = the DAC's peak signal current as a share of its full scale (R9: in-band tone)
+kalmod power: the whole modulator, bench DAC to RF with the LO running (rows power, function_typ, function)
+* power_mw is vdd times the mean supply current over one whole 8.75 MHz tone period (DAC and clock not counted).
 .include cells/kalmod.spice
 .include benches/lib/dac.sp
-.param fbb=3.5e6 flo=1.4e9 dac_a=0.476
-.param tper={1/fbb}
+.include benches/lib/kalmod_nodeset.sp
+
+* TONE AND RUN PLAN
+* An 8.75 MHz upper-sideband tone (I = cos, Q = -sin), in band, 20 MHz pole. 1.4 GHz is 160 tone
+* periods, so the wanted (1.40875 GHz), image (1.39125 GHz) and LO bins are exact over one period.
+* The tone settles with the clock still (long steps) until tlo; with 150 ns the start transient left
+* the image 10 dB high at typ. The clock starts at tlo and en rises 2 ns later, because logen starts
+* only on a running clock; the read starts 30 ns after en, once the mixer's gate bias has settled.
+.param fbb=8.75e6 flo=1.4e9 tlo=400n ten={tlo+2n} tread={ten+30n} tend={tread+1/fbb}
+* dac_a is the DAC's peak share of full scale for 0.25 Vrms at the mixer input at typ
+.param dac_a=0.573
+.csparam fbb={fbb} flo={flo} tread={tread} tend={tend} dac_a={dac_a}
+
+* SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
-* the bench bias current comes from a supply of its own, so it is not counted in the power
+* the bench bias current has a supply of its own, so it is not counted in the power
 vbb vbb 0 {vdd}
 ib vbb ibias dc 10u
-* DAC tones: the amplitude dac_a is the share of full scale that gives 0.25 Vrms at the mixer input
-vctli ctli 0 sin(0 {dac_a} {fbb} 0 0 90)
-vctlq ctlq 0 sin(0 {dac_a} {fbb} 0 0 180)
+
+* BENCH DAC
+* The tone rises under a raised-cosine envelope over tramp, so the operating point has no signal.
+.param tramp=40n
+.func env(t) {t < tramp ? 0.5 - 0.5*cos(pi*t/tramp) : 1}
+bctli ctli 0 v = {dac_a} * env(time) * cos(2*pi*fbb*time)
+bctlq ctlq 0 v = -{dac_a} * env(time) * sin(2*pi*fbb*time)
 vret ret 0 0.42
 xdaci iinp_i iinn_i ctli ret bench_dac
 xdacq iinp_q iinn_q ctlq ret bench_dac
-* Run plan: 0-150 ns the tone settles in the filter and pole with the LO stopped (en = 0, clock
-* still), which the simulator crosses in long steps; at 150 ns the clock starts and en rises (the LO
-* start is in the run); 170-455.7 ns is the read window: one whole tone period with the LO running.
-.param tlo=150n
-* 2.8 GHz differential clock, 20 ps edges, from tlo
+
+* CLOCK AND DIGITAL PINS
+* 2.8 GHz differential clock with 20 ps edges from tlo, en from ten; trim codes at mid-scale (128),
+* comparator idle, 20 MHz pole
 vclkp clkp 0 pulse(0 {vdd} {tlo} 20p 20p {0.5/(2*flo)-20p} {1/(2*flo)})
 vclkn clkn 0 pulse({vdd} 0 {tlo} 20p 20p {0.5/(2*flo)-20p} {1/(2*flo)})
-ven en 0 pwl(0 0 {tlo} 0 {tlo+100p} {vdd})
-* digital pins: trim codes at mid-scale (128), comparator idle, en from ven, 20 MHz pole
+ven en 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
 vhi hi 0 {vdd}
 vlo lo 0 0
+
+* DUT AND LOAD
 xdut iinp_i iinn_i iinp_q iinn_q clkp clkn rfp rfn ibias
 + hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo
 + lo lo lo comp en lo hi lo vdd vss kalmod
 cl_p rfp 0 1p
 cl_n rfn 0 1p
-.csparam dac_a={dac_a}
+
 .option reltol=1e-3 klu
-.save v(rfp) v(rfn) v(xdut.cpip) v(xdut.cpin) i(vdd) v(vdd)
 .control
 set num_threads=1
-* read one whole tone period (1.4 GHz = 400 x 3.5 MHz: every bin is exact), sampled every 20 ps
-tran 20p 455.71n 170n 1n
+
+* OPERATING POINT
+* Every op-amp's output common mode must sit within 50 mV of vcm, or no figure is printed.
+op
+let ok = 1
+let vc = v(xdut.vcm)
+foreach cm xdut.xfi.a1 xdut.xfi.a2 xdut.xfq.a1 xdut.xfq.a2 xdut.a3i xdut.a3q
+  let e = abs((v({$cm}p) + v({$cm}n))/2 - vc)
+  if e > 0.05
+    echo "power bench: $cm output common mode off vcm by $&e V"
+    let ok = 0
+  end
+end
+if ok = 0
+  quit 1
+end
+
+* TRANSIENT
+* one whole tone period from tread, sampled every 20 ps
+save v(rfp) v(rfn) v(xdut.cpip) v(xdut.cpin) i(vdd) v(vdd)
+tran 20p $&tend $&tread 1n
 if length(time) < 100
   echo "power bench: the transient did not run"
   quit 1
 end
 linearize v(rfp) v(rfn) v(xdut.cpip) v(xdut.cpin) i(vdd) v(vdd)
+
+* PHASORS
 let tt = time - time[0]
 let vrf = v(rfp) - v(rfn)
 let vin = v(xdut.cpip) - v(xdut.cpin)
-let w = 2*pi*3.5e6
-let ci = mean(vin*cos(w*tt))
-let si = mean(vin*sin(w*tt))
-let ain = 2*sqrt(ci^2 + si^2)
-let wu = 2*pi*(1.4e9 + 3.5e6)
-let wl = 2*pi*(1.4e9 - 3.5e6)
-let wc = 2*pi*1.4e9
+let w = 2*pi*fbb
+let ain = 2*sqrt(mean(vin*cos(w*tt))^2 + mean(vin*sin(w*tt))^2)
+let wu = 2*pi*(flo + fbb)
+let wl = 2*pi*(flo - fbb)
+let wc = 2*pi*flo
 let au = 2*sqrt(mean(vrf*cos(wu*tt))^2 + mean(vrf*sin(wu*tt))^2)
 let al = 2*sqrt(mean(vrf*cos(wl*tt))^2 + mean(vrf*sin(wl*tt))^2)
 let ac = 2*sqrt(mean(vrf*cos(wc*tt))^2 + mean(vrf*sin(wc*tt))^2)
@@ -69,6 +95,8 @@ if au < 1e-6
   echo "power bench: no wanted sideband at the output"
   quit 1
 end
+
+* FIGURES
 let gain = 20*log10(au/ain)
 let img = 20*log10(al/au)
 let loft = 20*log10(ac/au + 1e-12)
