@@ -2,9 +2,10 @@ kalmod ssb: wanted-sideband loss and image of the LO generator and mixer (rows s
 * loss_db = input over wanted sideband (1.414 GHz) of v(rfp) - v(rfn), phasors over one whole 14 MHz
 * period (1.4 GHz = 100 x 14 MHz); k = |i(ip)| / |G (v(ip) - v(qn))| at 14 MHz, G = 2 fLO CL.
 .include cells/pole.spice
+.include cells/bias.spice
 .include cells/lo_mixer.spice
 
-.param vcm=0.42 rp=23 cp=400p cl=1p flo=1.4e9 fbb=14e6 vin_rms=0.25 kest=1.15
+.param rp=23 cp=400p cl=1p flo=1.4e9 fbb=14e6 vin_rms=0.25 kest=1.15
 .param fclk={2*flo} gmx={2*flo*cl}
 * SOURCE LEVEL
 * The sources sit behind the loaded pole: per side 1 + RP (jw CP + k G (1 + j)), with 23 ohm for RP20
@@ -18,21 +19,28 @@ kalmod ssb: wanted-sideband loss and image of the LO generator and mixer (rows s
 .csparam tstop={tstop} tm1={tm1} fbb={fbb} flo={flo} gmx={gmx} vddv={vdd}
 
 * SUPPLY, BIAS AND CLOCK
+* The bias cell makes vcm and the core's 10 uA branch from a supply of its own, so core_mw is
+* lo_mixer's alone; its other branches end in diodes as in their blocks.
 vdd vdd 0 {vdd}
-vcm vcm 0 {vcm}
-* the bias cell's 10 uA branch (ib_mx), from a bench supply of its own so core_mw is lo_mixer's alone
 vddb vdd_b 0 {vdd}
-ib vdd_b ibias dc 10u
+ib vdd_b ibias_b dc 10u
+xbias ibias_b vcm ib_fi ib_fq ib_ti ib_tq ibias vdd_b 0 bias
+xdfi ib_fi ib_fi 0 0 sg13_lv_nmos w=4u l=1u
+xdfq ib_fq ib_fq 0 0 sg13_lv_nmos w=4u l=1u
+xdti ib_ti ib_ti 0 0 sg13_lv_nmos w=4u l=4u
+xdtq ib_tq ib_tq 0 0 sg13_lv_nmos w=4u l=4u
 * 2.8 GHz differential bench clock, 20 ps edges
 vckp clkp 0 pulse(0 {vdd} 0 20p 20p {0.5/fclk - 20p} {1/fclk})
 vckn clkn 0 pulse(0 {vdd} {0.5/fclk} 20p 20p {0.5/fclk - 20p} {1/fclk})
 ven en 0 pwl(0 0 {ten} 0 {ten + 50p} {vdd})
 
-* I = cos, Q = -sin at A3's outputs, through the pole cell at its 20 MHz setting
-vnip a3ip 0 sin({vcm} {asrc} {fbb} 0 0 90)
-vnin a3in 0 sin({vcm} {asrc} {fbb} 0 0 270)
-vnqp a3qp 0 sin({vcm} {asrc} {fbb} 0 0 180)
-vnqn a3qn 0 sin({vcm} {asrc} {fbb} 0 0 0)
+* A3 STAND-INS
+* I = cos, Q = -sin at A3's outputs, centred on vcm as A3's CMFB holds them, through the pole cell at
+* its 20 MHz setting
+bnip a3ip 0 v = v(vcm) + {asrc}*cos(2*pi*{fbb}*time)
+bnin a3in 0 v = v(vcm) - {asrc}*cos(2*pi*{fbb}*time)
+bnqp a3qp 0 v = v(vcm) - {asrc}*sin(2*pi*{fbb}*time)
+bnqn a3qn 0 v = v(vcm) + {asrc}*sin(2*pi*{fbb}*time)
 vsel2 sel2 0 0
 vsel1 sel1 0 {vdd}
 vsel0 sel0 0 0
@@ -41,7 +49,8 @@ xpq a3qp a3qn n7qp n7qn n20qp n20qn n50qp n50qn qp qn sel2 sel1 sel0 vdd 0 pole
 
 * CORE AND LOADS
 vmip ip mip 0
-xdut mip in qp qn clkp clkn en vcm rfp rfn ibias vdd 0 lo_mixer
+vmvcm vcm vcmx 0
+xdut mip in qp qn clkp clkn en vcmx rfp rfn ibias vdd 0 lo_mixer
 clp rfp 0 {cl}
 cln rfn 0 {cl}
 
@@ -49,10 +58,10 @@ cln rfn 0 {cl}
 * Probe switches of the mixer's size at the crest levels (vcm +/- 0.2 V, +/- 0.35 V), swept at DC:
 * conduction is a channel below 1 kohm (10 uA at 10 mV).
 vgpr gpr 0 0
-vs1 s1 0 {vcm-0.35}
-vs2 s2 0 {vcm-0.2}
-vs3 s3 0 {vcm+0.2}
-vs4 s4 0 {vcm+0.35}
+bs1 s1 0 v = v(vcm) - 0.35
+bs2 s2 0 v = v(vcm) - 0.2
+bs3 s3 0 v = v(vcm) + 0.2
+bs4 s4 0 v = v(vcm) + 0.35
 vd1 d1 s1 10m
 vd2 d2 s2 10m
 vd3 d3 s3 10m
@@ -65,7 +74,7 @@ xpr4 d4 gpr s4 0 sg13_lv_nmos w=48u l=0.13u ng=24
 .option method=gear reltol=1e-3
 .save v(ip) v(in) v(qp) v(qn) v(rfp) v(rfn) i(vmip) i(vdd) v(en)
 .save v(xdut.xmx.g0) v(xdut.xmx.g1) v(xdut.xmx.g2) v(xdut.xmx.g3)
-.save v(xdut.xmx.vb) v(xdut.xmx.enb) v(xdut.xmx.vu) v(vcm) i(vcm)
+.save v(xdut.xmx.vb) v(xdut.xmx.enb) v(xdut.xmx.vu) v(vcm) i(vmvcm)
 .save i(vd1) i(vd2) i(vd3) i(vd4)
 
 .control
@@ -74,7 +83,7 @@ let bad = 0
 
 * ---- DC current into vcm (the pin must see gate leakage only) ----
 op
-let ivcm_ua = -i(vcm)*1e6
+let ivcm_ua = i(vmvcm)*1e6
 
 * ---- conduction threshold (absolute gate voltage) at each crest level ----
 dc vgpr 0.2 1.7 10m
