@@ -1,7 +1,6 @@
 kalmod lo_margin: four ordered, non-overlapping 25 % LO phases from a 3.08 GHz clock (row lo_margin)
-* phase_ok = 1 when, over the last four LO periods, every gate crosses the switches' conduction level at
-* the +0.35 V input crest once a period in the order g0 g1 g2 g3, and neighbouring windows at the -0.35 V
-* crest do not overlap; the other figures show by how much.
+* phase_ok = 1 when every gate passes the switches' conduction level at the +0.35 V crest once a period,
+* in the order g0 g1 g2 g3, and the windows at the -0.35 V crest do not overlap (last four LO periods).
 .include cells/lo_mixer.spice
 
 .param vcm=0.42 rp=45 cp=200p cl=1p fclk=3.08e9 tedge=30p rclk=50

@@ -13,21 +13,20 @@ xpdb m db u2 vdd sg13_lv_pmos w=8u l=0.13u ng=4       ; matched to xpd
 xpc2 u2 ckb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4    ; matched to xpc1
 
 * KEEPER AND RESET
-xkp1 m mb vdd vdd sg13_lv_pmos w=1u l=0.13u           ; holds while ck is low, loses to the clocked inverters
-xkn1 m mb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xkp2 mb m vdd vdd sg13_lv_pmos w=1u l=0.13u           ; matched to xkp1
-xkn2 mb m vss vss sg13_lv_nmos w=0.5u l=0.13u         ; matched to xkn1
-xrst m rst vss vss sg13_lv_nmos w=2u l=0.13u          ; q = 0 while en = 0: beats the 1 um keeper
+* The keepers finish a half-done write within the hold phase. The first clock after en rises is a
+* runt, and with 1 um keepers at slow_cold m stayed at 0.7 V, so the next latch read d = db = 1 and
+* the ring locked with q = qb = 1 in both latches.
+xkp1 m mb vdd vdd sg13_lv_pmos w=3u l=0.13u           ; holds, still loses to the clocked inverters
+xkn1 m mb vss vss sg13_lv_nmos w=1u l=0.13u
+xkp2 mb m vdd vdd sg13_lv_pmos w=3u l=0.13u           ; matched to xkp1
+xkn2 mb m vss vss sg13_lv_nmos w=1u l=0.13u           ; matched to xkn1
+xrst m rst vss vss sg13_lv_nmos w=2u l=0.13u          ; q = 0 while en = 0: beats the 3 um keeper
 
 * OUTPUT BUFFERS
 xbqn q mb vss vss sg13_lv_nmos w=4u l=0.13u ng=2      ; next latch and two phase gates, ~50 fF
 xbqp q mb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xbbn qb m vss vss sg13_lv_nmos w=4u l=0.13u ng=2      ; matched to the q buffer
 xbbp qb m vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-
-* ESTIMATED WIRING
-cw_m m vss 2f
-cw_mb mb vss 2f
 .ends logen_latch
 
 .subckt logen_phase ck sel lo vdd vss
@@ -38,33 +37,28 @@ xna1 x ck n1 vss sg13_lv_nmos w=10u l=0.13u ng=5      ; clock at the top of the 
 xna2 n1 sel vss vss sg13_lv_nmos w=10u l=0.13u ng=5
 xpa1 x ck vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4      ; end of the phase
 xpa2 x sel vdd vdd sg13_lv_pmos w=1u l=0.13u          ; only holds
-xyn y x vss vss sg13_lv_nmos w=12u l=0.13u ng=6       ; final stack, its PMOS and the delay
-xyp y x vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+xyn y x vss vss sg13_lv_nmos w=10u l=0.13u ng=5       ; final stack, its PMOS and the delay
+xyp y x vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10
 
 * START DELAY
 * The phase starts when y and yd (y delayed) are both high, so only the last two stages carry the
-* short pulse. Much of the delay is an rppd-MIM RC, which moves ~1.2x over the corners where a gate
-* delay moves ~1.6x: with two gates alone the slow corners' pulses were too short to form at 3.08 GHz.
-xd1n yb y vss vss sg13_lv_nmos w=8u l=0.13u ng=4      ; stiff against the RC
-xd1p yb y vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
-xdr yb yr vss rppd w=1u l=2.6u                        ; 0.84 kohm
+* short pulse. At slow_cold vdd is barely Vtn + |Vtp|, so an inverter fed by a slow ramp stalls
+* there, while slow_hot is limited by mobility. The RC is therefore kept short and xd2 is NMOS-heavy,
+* so that yd rises once yr falls below Vtn, which comes early at slow_cold.
+xd1n yb y vss vss sg13_lv_nmos w=12u l=0.13u ng=6     ; sharp fall into the RC
+xd1p yb y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2      ; only resets yb
+xdr yb yr vss rppd w=1u l=1.3u                        ; 0.40 kohm
 xdc yr vss cap_cmim w=3.65u l=3.65u                   ; 20 fF
-xd2n yd yr vss vss sg13_lv_nmos w=8u l=0.13u ng=4     ; restores the edge for the final stack
-xd2p yd yr vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xd2n yd yr vss vss sg13_lv_nmos w=16u l=0.13u ng=8    ; sets the threshold low on the falling yr
+xd2p yd yr vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6    ; the final NAND's 36 um input
 
 * FINAL GATE AND DRIVER
 xfa zn yd n2 vss sg13_lv_nmos w=36u l=0.13u ng=18     ; delayed input at the top: sets the start
 xfb n2 y vss vss sg13_lv_nmos w=36u l=0.13u ng=18
 xfc zn yd vdd vdd sg13_lv_pmos w=2u l=0.13u           ; only holds zn high until y rises
-xfd zn y vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12     ; y falls first: sets the end
-xi3n lo zn vss vss sg13_lv_nmos w=28u l=0.13u ng=14   ; MIM coupling capacitor, ~0.16 pF effective
-xi3p lo zn vdd vdd sg13_lv_pmos w=56u l=0.13u ng=28   ; 2x for the hole mobility
-
-* ESTIMATED WIRING
-cw_x x vss 3f
-cw_y y vss 5f
-cw_yd yd vss 2f
-cw_zn zn vss 6f
+xfd zn y vdd vdd sg13_lv_pmos w=28u l=0.13u ng=14     ; y falls first: sets the end
+xi3n lo zn vss vss sg13_lv_nmos w=24u l=0.13u ng=12   ; MIM coupling capacitor, ~0.16 pF effective
+xi3p lo zn vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16   ; smallest that keeps 0.1 V high margin at the slow corners
 .ends logen_phase
 
 .subckt logen clkp clkn en lo0 lo1 lo2 lo3 vdd vss
@@ -115,20 +109,4 @@ xp0 ckps bb lo0 vdd vss logen_phase              ; I+ to rfp
 xp1 ckns a lo1 vdd vss logen_phase               ; Q+ to rfp
 xp2 ckps b lo2 vdd vss logen_phase               ; I- to rfp
 xp3 ckns ab lo3 vdd vss logen_phase              ; Q- to rfp
-
-* ESTIMATED WIRING
-* 30-60 um of metal to each gate the net drives
-cw_enb enb vss 5f
-cw_ckpb ckpb vss 5f
-cw_cknb cknb vss 5f
-cw_ckp ckp vss 5f
-cw_ckn ckn vss 5f
-cw_ckpsb ckpsb vss 2f
-cw_cknsb cknsb vss 2f
-cw_ckps ckps vss 8f
-cw_ckns ckns vss 8f
-cw_a a vss 8f
-cw_ab ab vss 8f
-cw_b b vss 8f
-cw_bb bb vss 8f
 .ends logen

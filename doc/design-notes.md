@@ -20,6 +20,30 @@ starts the clock late, so the logic-level nodes settle before it counts; the com
 state a transient operating point leaves undefined, is idle there. Open: the cal bench holds vcm and the
 comparator output at the operating point by bench aids that release at 5 ns (its deck says so).
 
+**P3. The power bench ran 21.5 minutes at typ.** Cause: one 3.5 MHz period (286 ns) with the LO running.
+Fix: an in-band 8.75 MHz tone (1.4 GHz is 160 periods, so the bins are exact), with dac_a = 0.573 from an .ac
+ratio of 1.204 between 3.5 and 8.75 MHz at typ. The LO now runs for 146 ns instead of 306 ns, and the design runs
+took 152-291 s at the five corners (`signoff sim signoff/kalmod.toml power --corner C`, 2026-12-20).
+
+**P4. The whole modulator's operating point failed (answer to P2).** Even the filter and bias alone failed gmin
+and source stepping at slow_cold, and cnr fell back to a transient operating point. An exact nodeset taken from a
+converged state converged at once, so the guesses were the problem: constant guesses lay too far from the
+slow_cold state, the trim DACs, comparator and core carried none, and the I path started at its tone crest. Fix:
+guesses in opamp, tilpf and bias that follow vdd, benches/lib/kalmod_nodeset.sp for the other blocks, and a tone
+that starts under a 40 ns raised-cosine envelope. Every filter bench now converges at all five corners with no
+stepping, and pm with guesses on its replicas' probed outputs takes 31-36 s a corner instead of 110-120 s.
+
+**P5. The LO did not start at the slow corners in the power bench.** Gain read -107 dB (slow_cold) and -109 dB
+(slow_hot) with the clock and en starting together. Cause: logen starts only on a running clock. Fix in the bench:
+en rises 2 ns after the clock starts, as in the product, where the LO clock runs before the calibration ends.
+After the keeper change of C22 the divider starts at every en timing across one clock period (lo_margin decks at
+both slow corners).
+
+**P6. The image read 10 dB high with a 150 ns settle.** Runs at typ: -44.0 dBc with the LO from 150 ns, -54.3
+from 300 ns, -57.5 from 400 ns (logen changed between these runs too). Fix: the LO starts at 400 ns, which costs
+little because the steps are long before it. We have not shown that -57.5 dBc is fully settled; a short settle
+only makes the image look worse.
+
 ## Baseband path (first cut: opamp, tilpf, pole; benches pm, im3, cnr, swing7, startup, rsp)
 
 Figures in this section come from the helpers' design runs on 2026-12-19 (`signoff sim` of one bench at one corner with a scratch configuration, and scratch decks, kept under build/ and not committed) unless a run is named.
@@ -82,6 +106,24 @@ high at 1.41-1.52 V. Fix: the bench now uses the mixer's size, with the gate at 
 (the low end of that range). CNR went from -160.8 to -161.3 dBc/Hz worst, fast_cold (CI run R1 against
 run R1b, `signoff sim signoff/kalmod.toml cnr --corner C` at the five corners). Still a stand-in: the
 gate level is a fixed DC level, not the running LO.
+
+**B13. vcm oscillated after power-up at slow_cold.** A 2.5 us ramp deck showed vcm swinging 0.06-0.54 V with a
+period of about 1 us. Cause: the unselected C3_x and RF_x were tied to vcm, which put 8 x 4 kohm per path from
+vcm to A3's outputs (through RP), and 32 pF, on the vcm buffer. Fix: the ties go to their own nx_x. CNR at
+fast_cold moved from -161.3 to -162.8 dBc/Hz in the same set of changes, not isolated.
+
+**B14. A3's 7 MHz window at both slow corners (row a3_window_7mhz, attempts 2 to 4 after B11).** With RP in rppd
+(74.9 ohm at slow_hot against 96 ohm in rsil) and k = 1.2 the margin was -19.9 mV at slow_hot and -22.5 mV at
+slow_cold (attempt 2), because vcm sat at 0.41-0.415 V and A3 was not centred in its window. Attempt 3, vcm = 0.1
+vdd + 10 uA x 31 kohm (0.443 V at slow_hot), read +6.6 mV there. Attempt 4, vcm = 0.05 vdd + 20 uA x 18.5 kohm,
+rises to 0.44-0.45 V at the slow corners and falls to 0.415 V at the fast ones: +15.7 mV at slow_hot, +9.7 at
+slow_cold, +25.0 at typ, +29.3 at fast_cold, +25.1 at fast_hot. Cost: im3 at slow_hot went from -60.1 to
+-57.1 dBc.
+
+**B15. Load factor k.** ssb measures k = 1.02-1.19 (F1). The benches use k = 1.2, except cnr, which uses 1.02,
+where the lighter load filters the noise least. From k = 1.2 to 1.02 at each row's worst corner: swing7 at
+slow_hot +15.7 to +26.1 mV, im3 at slow_hot -57.1 to -58.6 dBc, cnr at fast_cold -162.78 to -162.77 dBc/Hz, pm at
+slow_hot 71.7/62.1 to 71.5/62.1 deg. No row moves across its limit.
 
 R_SP of the selected SP7 at slow_cold against the nx level (bench rsp, `signoff sim signoff/kalmod.toml
 rsp --corner slow_cold`, first cut): 0.10 V 0.68 ohm, 0.20 V 0.85, 0.30 V 1.15, 0.40 V 1.79, 0.45 V
@@ -276,6 +318,33 @@ stack need 0.144 um2 (M3.d, M4.d). Magic writes the resistors without EXTBlock.
 compensating zero (1.2 kohm, sized for 1/gm at 130 uA) no longer cancels the right-half-plane zero. Fix: 3.3 kohm
 (rppd 1 x 12 um), a zero in the left half-plane: 57.9 to 61.8 degrees with en low and 70.0 to 74.8 with en high
 over the five corners (the loop alone from a scratch deck of the mixer cell, T = H / (1 - H) as in bench loops).
+
+**C22. The divider locked with q = qb = 1 once the wire loads left the schematic.** With the estimated cw_* loads
+removed for LVS (C19), lo_margin read -0.652 V at slow_cold and -0.693 V at slow_hot, and the phase NANDs pulsed
+on every clock cycle. Cause: the first clock after en rises is a runt. At slow_cold latch A's m reached only
+0.5-0.7 V in it, and the 1 um keeper took about 150 ps to finish the write, so ab stayed high and latch B read
+d = db = 1. The ring then held q = qb = 1 in both latches, a stable state of this dual-rail ring. Fix: keepers of
+3 um PMOS and 1 um NMOS, which finish a half-done write within the hold phase. 2 um / 1 um keepers and a 4 um
+enable inverter did not help. The divider now starts at every en timing across one clock period at both slow
+corners. Resetting from the opposite state (en falling while m is high) was not simulated; the 2 um reset device
+wins against the 3 um keeper at DC.
+
+**C23. Start delay at slow_cold (row lo_margin, attempts 2 and 3).** At slow_cold vdd is barely Vtn + |Vtp|, and
+every stage of the start path slowed about 1.5x, the RC too, because a balanced or PMOS-heavy inverter after it
+switches only once its PMOS turns on. The window at zn had to stay under about 124 ps at typ and 104 ps at
+slow_hot for the gap, and above about 90 ps at slow_cold for the high margin, yet the slow_cold window ran 17-21 ps
+shorter than slow_hot's. Longer RCs (1.7 kohm) and PMOS-heavy inverters made slow_cold worse (-0.66 V). Attempt
+2 (a larger delay chain) met every corner (slow_cold 0.122 V). Attempt 3, the design now: a short RC (0.40 kohm,
+20 fF), NMOS-heavy inverters around it (12/4 and 16/12 um), xfd at 28 um so that the phase ends earlier at typ and
+slow_hot, and a smaller y buffer and driver that let zn fall faster at slow_cold. lo_margin: typ 0.179 V,
+slow_cold 0.127 V, slow_hot 0.110 V, fast_cold 0.252 V, fast_hot 0.222 V, all four phases ordered and apart
+(gap at least 4.7 ps, fast_hot). With the old estimated wire loads put back (scratch decks) every corner still
+holds (slow_cold 0.049 V, typ gap 2.7 ps). ssb still meets its rows (image -46.9 dBc at slow_hot, loss 1.35 dB at
+typ, overlap 0).
+
+**C24. The core draws 8.57 mW at typ against its 7 mW budget** (ssb core_mw, down from 9.79 mW; 10.9-11.2 mW at
+the fast corners). Smaller phase-clock buffers (slow_cold -0.18 V) and a weaker delay chain (-0.08 V) lost the
+row. A smaller coupling load or another structure would be needed. Open.
 
 ## Calibration (second cut: preamplifier, power-up ramp, decision noise)
 
