@@ -71,11 +71,15 @@ pending:
 	@echo "---- signoff/pending: rows not met yet, and parts not built yet ----"
 	@cat signoff/pending
 
-# The layout is drawn into build/layout, where signoff's DRC and LVS read it.
+# The layout is drawn into build/layout, where signoff's DRC and LVS read it. Magic exits 0 when its
+# script fails, so the log and the GDS are checked here.
 draw:
 	@mkdir -p build/layout
-	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/lo_mixer.tcl > build/layout/magic.log 2>&1 \
-	   || { tail -5 build/layout/magic.log; echo "kalmod: Magic failed to draw lo_mixer (build/layout/magic.log)" >&2; exit 1; }
+	@rm -f build/layout/lo_mixer.gds
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/lo_mixer.tcl > build/layout/magic.log 2>&1 < /dev/null; \
+	 if grep -q '^Error' build/layout/magic.log || [ ! -s build/layout/lo_mixer.gds ]; then \
+	   tail -5 build/layout/magic.log; echo "kalmod: Magic failed to draw lo_mixer (build/layout/magic.log)" >&2; exit 1; fi
+	@klayout -zz -r layout/lo_mixer_extblock.py
 
 layout: draw
 	@signoff run signoff/lo_mixer.toml --only drc -j 1 --out build/layout/drc

@@ -75,27 +75,102 @@ Figures name their run. CI run R2 is the sign-off run of this step (see the READ
      - I and Q searched side by side, settle counts from the step response
      - superseded by R11 and R12
    * - R11
-     - PENDING
+     - the second step's sign-off run at the first cut's rates: about 350 core-minutes before the
+       other benches (cal about 130 s a run, the whole modulator about 21 minutes a corner)
      - high
-     - PENDING
-     - PENDING
+     - a cal run at reltol 1e-3 (R12) from a power-up ramp, 63-84 s; the power bench reads one period
+       of an 8.75 MHz in-band tone with the LO on for about 145 ns; ssb starts its LO later
+     - README records the run's wall time, core-minutes and longest single run (CI run R2)
    * - R12
-     - PENDING
+     - the latch alone moved its threshold by up to +/-30 mV at reltol 1e-3
      - high
-     - PENDING
-     - PENDING
+     - a two-stage preamplifier (gain 50-137 over the corners) ahead of the latch, recovering within
+       one clk_cal cycle
+     - project row cmp_threshold (bench cmpth: threshold at the cal bench's tolerance against reltol
+       1e-5 with 50 ps steps, within 0.1 mV, every corner)
    * - R13
-     - PENDING
+     - the decision noise needs a DC point that the calibration circuit does not have
      - high
-     - PENDING
-     - PENDING
+     - cal is a command bench: the paths' noise at the final codes on a second circuit with bench
+       sources on the digital pins, and the preamplifier alone at its balance point
+     - cal prints noise_mv_rms and offset_mv = abs(residual) + 3 sigma / sqrt(2) at every corner and
+       seed (row offset)
    * - R14
-     - PENDING
+     - A3 clips at the 7 MHz setting at slow_hot because RP is rsil
      - medium
-     - PENDING
-     - PENDING
+     - FILL
+     - project row a3_window_7mhz at every corner; im3 at the 50 MHz setting
    * - R15
-     - PENDING
+     - the LO's frequency margin at slow_hot is smaller than extraction will add
      - medium
-     - PENDING
-     - PENDING
+     - estimated wire loads on logen's internal nets; logen reworked to form its phases from 3.08 GHz
+     - project row lo_margin (bench lo_margin) at every corner
+   * - S1
+     - the offset row could not see comparator or filter noise at the decision instant
+     - high
+     - as R13
+     - row offset with the decision noise added
+   * - S2
+     - A3 clipped at the nominal level in the 7 MHz setting
+     - medium
+     - CP 200 pF differential with RP re-derived; then R14
+     - project row a3_window_7mhz
+   * - S3
+     - the IM3 bench's linear load hides the running mixer's distortion
+     - medium
+     - the phase width is set at the switches' conduction threshold at the input crests, so that no
+       two neighbouring switches conduct at once
+     - ssb prints overlap_ps; im3 with lo_mixer switching is not run (about 20 minutes a corner) and
+       stays on signoff/pending (im3_running_mixer) for the model's long records
+   * - S4
+     - no bench powered the circuit up, so a latched op-amp or a stalled calibration could ship
+     - high
+     - op-amp bleed currents; the calibration starts from a supply and bias ramp with the DAC current
+       flowing first
+     - project row startup_cm; the cal bench (row offset) at every corner and seed
+   * - F1
+     - the mixer port equivalent assumed k <= 1, while ssb measures k of 1.02 to 1.19
+     - low
+     - FILL
+     - FILL
+   * - F2
+     - the plan's phase width (165-175 ps at half swing) cannot hold together with S3's rule
+     - low
+     - the width is set at the conduction threshold
+     - ssb prints the conduction windows and lo_width_ps
+   * - F3
+     - the plan's CP and RP clip A3 at slow_cold with the complex load
+     - medium
+     - CP 200 pF differential (400 pF a side); A3 exceeds its 4 mW share at 5.0 mW
+     - rows a3_window_7mhz, im3
+   * - F4
+     - the mixer's gate-bias replica returned 0.11-0.31 mA into vcm
+     - medium
+     - mixer and lo_mixer take a 10 uA ibias pin from the bias cell
+     - ssb prints ivcm_ua
+   * - F5
+     - the cal bench at reltol 1e-3 misjudged the latch's decisions
+     - high
+     - superseded by the preamplifier (R12): the cal bench runs at reltol 1e-3
+     - row cmp_threshold; row offset
+   * - F6
+     - the cal bench's operating point failed at slow_cold and for typ seed 3
+     - high
+     - the transient starts from the unpowered circuit and a supply ramp, with no operating point
+     - row offset at every corner and seed
+   * - F7
+     - the LO path formed its phases only to about 2.9 GHz at slow_hot, with 37 ps gate edges
+     - medium
+     - as R15
+     - project row lo_margin; ssb prints edge_ps
+   * - F8
+     - the mixer's gate-bias loop had 43-45 degrees with en low (the calibration state)
+     - medium
+     - a 3.3 kohm compensating resistor puts the zero in the left half-plane
+     - row pm_aux (bench loops, both en states)
+   * - F9
+     - an ideal bench current into the bias cell's NMOS diode left a node with almost no capacitance
+       (timestep too small at fast_hot seed 1 of the cal bench)
+     - low
+     - FILL
+     - row offset at every corner and seed

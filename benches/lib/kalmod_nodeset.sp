@@ -13,25 +13,26 @@
 
 * LO GENERATOR AND MIXER, EN LOW
 .nodeset v(xdut.xcore.lo0)=0.00 v(xdut.xcore.lo1)=0.00 v(xdut.xcore.lo2)=0.00 v(xdut.xcore.lo3)=0.00
-.nodeset v(xdut.xcore.xlo.a)=0.00 v(xdut.xcore.xlo.ab)=1.1 v(xdut.xcore.xlo.b)=0.00
-.nodeset v(xdut.xcore.xlo.bb)=1.1 v(xdut.xcore.xlo.ckn)=0.00 v(xdut.xcore.xlo.cknb)=1.1
-.nodeset v(xdut.xcore.xlo.cknc)=0.00 v(xdut.xcore.xlo.cknd)=0.00 v(xdut.xcore.xlo.ckne)=1.1
-.nodeset v(xdut.xcore.xlo.cknr)=1.1 v(xdut.xcore.xlo.ckns)=0.00 v(xdut.xcore.xlo.cknsb)=1.1
-.nodeset v(xdut.xcore.xlo.ckp)=0.00 v(xdut.xcore.xlo.ckpb)=1.1 v(xdut.xcore.xlo.ckpc)=0.00
-.nodeset v(xdut.xcore.xlo.ckpd)=0.00 v(xdut.xcore.xlo.ckpe)=1.1 v(xdut.xcore.xlo.ckpr)=1.1
-.nodeset v(xdut.xcore.xlo.ckps)=0.00 v(xdut.xcore.xlo.ckpsb)=1.1 v(xdut.xcore.xlo.enb)=1.1
-.nodeset v(xdut.xcore.xlo.m1n)=0.80 v(xdut.xcore.xlo.m1p)=0.00 v(xdut.xcore.xlo.n1n)=0.80
-.nodeset v(xdut.xcore.xlo.n1p)=0.00 v(xdut.xcore.xlo.xla.m)=0.00 v(xdut.xcore.xlo.xla.mb)=1.1
-.nodeset v(xdut.xcore.xlo.xla.t1)=0.80 v(xdut.xcore.xlo.xla.t2)=0.00 v(xdut.xcore.xlo.xla.u1)=1.1
-.nodeset v(xdut.xcore.xlo.xla.u2)=0.31 v(xdut.xcore.xlo.xlb.m)=0.00 v(xdut.xcore.xlo.xlb.mb)=1.1
-.nodeset v(xdut.xcore.xlo.xlb.t1)=0.00 v(xdut.xcore.xlo.xlb.t2)=0.00 v(xdut.xcore.xlo.xlb.u1)=1.1
-.nodeset v(xdut.xcore.xlo.xlb.u2)=1.1 v(xdut.xcore.xlo.xp0.n1)=0.00 v(xdut.xcore.xlo.xp0.n2)=0.00
-.nodeset v(xdut.xcore.xlo.xp0.x)=1.1 v(xdut.xcore.xlo.xp0.y)=0.00 v(xdut.xcore.xlo.xp0.zn)=1.1
-.nodeset v(xdut.xcore.xlo.xp1.n1)=0.00 v(xdut.xcore.xlo.xp1.n2)=0.00 v(xdut.xcore.xlo.xp1.x)=1.1
-.nodeset v(xdut.xcore.xlo.xp1.y)=0.00 v(xdut.xcore.xlo.xp1.zn)=1.1 v(xdut.xcore.xlo.xp2.n1)=0.00
-.nodeset v(xdut.xcore.xlo.xp2.n2)=0.00 v(xdut.xcore.xlo.xp2.x)=1.1 v(xdut.xcore.xlo.xp2.y)=0.00
-.nodeset v(xdut.xcore.xlo.xp2.zn)=1.1 v(xdut.xcore.xlo.xp3.n1)=0.00 v(xdut.xcore.xlo.xp3.n2)=0.00
-.nodeset v(xdut.xcore.xlo.xp3.x)=1.1 v(xdut.xcore.xlo.xp3.y)=0.00 v(xdut.xcore.xlo.xp3.zn)=1.1
+.nodeset v(xdut.xcore.xlo.a)=0.00 v(xdut.xcore.xlo.ab)=1.08 v(xdut.xcore.xlo.b)=0.00 v(xdut.xcore.xlo.bb)=1.08
+.nodeset v(xdut.xcore.xlo.ckn)=0.00 v(xdut.xcore.xlo.cknb)=1.08 v(xdut.xcore.xlo.ckns)=0.00
+.nodeset v(xdut.xcore.xlo.cknsb)=1.08 v(xdut.xcore.xlo.ckp)=0.00 v(xdut.xcore.xlo.ckpb)=1.08
+.nodeset v(xdut.xcore.xlo.ckps)=0.00 v(xdut.xcore.xlo.ckpsb)=1.08 v(xdut.xcore.xlo.enb)=1.08
+.nodeset v(xdut.xcore.xlo.m1n)=1.08 v(xdut.xcore.xlo.m1p)=0.00 v(xdut.xcore.xlo.n1n)=1.08
+.nodeset v(xdut.xcore.xlo.n1p)=0.00 v(xdut.xcore.xlo.xla.m)=0.00 v(xdut.xcore.xlo.xla.mb)=1.08
+.nodeset v(xdut.xcore.xlo.xla.t1)=1.08 v(xdut.xcore.xlo.xla.t2)=0.00 v(xdut.xcore.xlo.xla.u1)=1.08
+.nodeset v(xdut.xcore.xlo.xla.u2)=0.19 v(xdut.xcore.xlo.xlb.m)=0.00 v(xdut.xcore.xlo.xlb.mb)=1.08
+.nodeset v(xdut.xcore.xlo.xlb.t1)=0.00 v(xdut.xcore.xlo.xlb.t2)=0.00 v(xdut.xcore.xlo.xlb.u1)=1.08
+.nodeset v(xdut.xcore.xlo.xlb.u2)=1.08 v(xdut.xcore.xlo.xp0.n1)=0.00 v(xdut.xcore.xlo.xp0.n2)=0.00
+.nodeset v(xdut.xcore.xlo.xp0.x)=1.08 v(xdut.xcore.xlo.xp0.y)=0.00 v(xdut.xcore.xlo.xp0.yb)=1.08
+.nodeset v(xdut.xcore.xlo.xp0.yd)=0.00 v(xdut.xcore.xlo.xp0.yr)=1.08 v(xdut.xcore.xlo.xp0.zn)=1.08
+.nodeset v(xdut.xcore.xlo.xp1.n1)=0.00 v(xdut.xcore.xlo.xp1.n2)=0.00 v(xdut.xcore.xlo.xp1.x)=1.08
+.nodeset v(xdut.xcore.xlo.xp1.y)=0.00 v(xdut.xcore.xlo.xp1.yb)=1.08 v(xdut.xcore.xlo.xp1.yd)=0.00
+.nodeset v(xdut.xcore.xlo.xp1.yr)=1.08 v(xdut.xcore.xlo.xp1.zn)=1.08 v(xdut.xcore.xlo.xp2.n1)=0.00
+.nodeset v(xdut.xcore.xlo.xp2.n2)=0.00 v(xdut.xcore.xlo.xp2.x)=1.08 v(xdut.xcore.xlo.xp2.y)=0.00
+.nodeset v(xdut.xcore.xlo.xp2.yb)=1.08 v(xdut.xcore.xlo.xp2.yd)=0.00 v(xdut.xcore.xlo.xp2.yr)=1.08
+.nodeset v(xdut.xcore.xlo.xp2.zn)=1.08 v(xdut.xcore.xlo.xp3.n1)=0.00 v(xdut.xcore.xlo.xp3.n2)=0.00
+.nodeset v(xdut.xcore.xlo.xp3.x)=1.08 v(xdut.xcore.xlo.xp3.y)=0.00 v(xdut.xcore.xlo.xp3.yb)=1.08
+.nodeset v(xdut.xcore.xlo.xp3.yd)=0.00 v(xdut.xcore.xlo.xp3.yr)=1.08 v(xdut.xcore.xlo.xp3.zn)=1.08
 .nodeset v(xdut.xcore.xmx.bd)=0.43 v(xdut.xcore.xmx.bo)=0.36 v(xdut.xcore.xmx.cz)=0.14
 .nodeset v(xdut.xcore.xmx.enb)=1.1 v(xdut.xcore.xmx.g0)=0.01 v(xdut.xcore.xmx.g1)=0.01
 .nodeset v(xdut.xcore.xmx.g2)=0.01 v(xdut.xcore.xmx.g3)=0.01 v(xdut.xcore.xmx.pg)=0.45

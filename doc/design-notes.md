@@ -315,9 +315,14 @@ stack need 0.144 um2 (M3.d, M4.d). Magic writes the resistors without EXTBlock.
 
 **C21. The mixer's gate-bias loop had 43-45 degrees with en low** (bench loops at typ: 45.2 degrees with en low,
 65.7 with en high). With en low the replica is off and xmk sinks only the level-shift branch's 10 uA, so the
-compensating zero (1.2 kohm, sized for 1/gm at 130 uA) no longer cancels the right-half-plane zero. Fix: 3.3 kohm
-(rppd 1 x 12 um), a zero in the left half-plane: 57.9 to 61.8 degrees with en low and 70.0 to 74.8 with en high
-over the five corners (the loop alone from a scratch deck of the mixer cell, T = H / (1 - H) as in bench loops).
+compensating zero (1.2 kohm, sized for 1/gm at 130 uA) no longer cancels the right-half-plane zero. Attempt 1:
+3.3 kohm (rppd 1 x 12 um), 58-62 degrees over the corners for the mixer cell alone, but 48.9 degrees at slow_cold
+in bench loops, where vcm comes from the bias cell. Fix: 4.4 kohm (rppd 1 x 16 um), a zero well in the left
+half-plane: bench loops reads 54.8 (slow_cold) to 68.3 degrees with en low (`signoff sim signoff/kalmod.toml
+loops`, five corners), and the mixer cell alone (scratch deck, T = H / (1 - H) as in bench loops) reads about
+71-78 degrees with en high. With en high and the clock still the whole modulator has no DC point that ngspice
+finds (logen's latches; a second core with en high in the same deck lost the slow_cold point altogether), so the
+en-high loop is not in bench loops.
 
 **C22. The divider locked with q = qb = 1 once the wire loads left the schematic.** With the estimated cw_* loads
 removed for LVS (C19), lo_margin read -0.652 V at slow_cold and -0.693 V at slow_hot, and the phase NANDs pulsed
@@ -345,6 +350,71 @@ typ, overlap 0).
 **C24. The core draws 8.57 mW at typ against its 7 mW budget** (ssb core_mw, down from 9.79 mW; 10.9-11.2 mW at
 the fast corners). Smaller phase-clock buffers (slow_cold -0.18 V) and a weaker delay chain (-0.08 V) lost the
 row. A smaller coupling load or another structure would be needed. Open.
+
+## LO generator and core (layout, first cut)
+
+Figures in this section come from `signoff run signoff/lo_mixer.toml` and from scratch decks of the
+extraction, 2026-12-20.
+
+**C25. EXTBlock over the resistors' guard rings.** Copying each resistor's pSD into EXTBlock put the guard rings'
+contacts under EXTBlock, which broke Rppd.c (878 errors) and Rhi.d (136). Fix: EXTBlock, and nSD for rhigh, drawn
+over the resistor poly grown by 0.18 um (layout/lo_mixer_extblock.py).
+
+**C26. 0.5 um fingers left no room for the drain and source bars.** With the generator's gate vias, their Metal2
+endcaps came within 0.18 um of a 0.3 um bar (M2.b). Fix: 0.2 um bars, with vias moved 0.02 um outwards and the bars
+ending 0.05 um past them (M2.c1).
+
+**C27. A rail along the switch rings broke M1.e.** A Metal1 rail touching the rings made their lower edges wide
+lines, 0.19 um from the gate bars. Fix: the rail runs 0.6 um below and meets each ring at its corners.
+
+**C28. The divider locked with all four outputs high on the extraction.** ssb at typ found no gate edges on g0
+and g2. enb ran from the clock row to both latch rows and carried 85 fF, so the 0.5/1 um inverter released the
+reset 0.5 ns after the clocks started, and the half-reset latches went to m = mb = 0, a stable state of the ring.
+The same loads lumped to ground on the schematic did not lock it. Fix: the reset devices lead both latch rows with
+the en inverter beside them, which brings enb to 27 fF.
+
+**C29. Coupling between complementary spines.** At a 1.2 um pitch a and ab coupled 32 fF. Fix: a 3 um spine pitch
+and 0.6 um between channel tracks, which brings it to 18 fF.
+
+**C30. sideband_loss is 30.4 dB on the extracted core (ssb, typ), 1.35 dB on the schematic** (image +11.9 dBc,
+skew 99 ps, gate edges 253 ps, core 14.0 mW; `signoff run signoff/lo_mixer.toml`, 13 minutes). The extracted
+wiring is 80-86 fF on a/b, about 50 fF on m/mb, 87 fF on ckps/ckns and 53-54 fF on y/zn, against the 2-8 fF
+estimated, and the divider divides by about 3. Cause: one device a slot with 3.5 um gaps and channel tracks that
+span whole rows. Open: a compact latch and phase-gate layout (abutted devices, local Metal1 and Metal2), or logen
+sized for the drawn loads. The lo_mixer layout key therefore stays out of signoff/kalmod.toml, whose benches
+simulate the schematic.
+
+**C31. Magic exits 0 when its Tcl script fails**, so make checks the log and the GDS itself.
+
+The layout: 78,387 um2 (347.0 x 225.9 um), DRC clean, LVS a match. The LO routes are 175.1 um each (Metal4 and
+TopMetal1 in complementary lengths) and extract at 35.8-38.9 fF; the gates g0-g3 at 41.4-41.6 fF, rfp/rfn at 66.1
+and 67.2 fF.
+
+## Crossed corners (outside CI)
+
+We ran each block's shortest bench once at six crossings of the specification's ranges, with a scratch
+configuration that adds these corners to signoff/kalmod.toml (2026-12-20): slow_cold_hv (ss, -40 C, 1.32 V,
+high R and C), fast_hot_lv (ff, 105 C, 1.08 V, low R and C), slow_mos_fast_rc (ss, -40 C, 1.08 V, low R and C),
+fast_mos_slow_rc (ff, 105 C, 1.32 V, high R and C), sf_cold (sf, -40 C, 1.08 V) and fs_hot (fs, 105 C, 1.08 V).
+
+| bench | worst over the crossings | row |
+|---|---|---|
+| cnr | -161.2 dBc/Hz (fast_hot_lv) | met |
+| im3 | -60.2 dBc (fs_hot) | met |
+| pm at the 50 MHz setting | filter 70.4, CMFB 54.8 deg (slow_mos_fast_rc) | met |
+| startup | 12.2 mV (slow_mos_fast_rc) | met |
+| cmpth | 0.042 mV (slow_mos_fast_rc) | met |
+| swing7 | -23.1 mV (slow_mos_fast_rc), -2.0 mV (fast_hot_lv) | **missed** |
+| loops | 58.7 deg or more at fast_hot_lv, sf_cold, fs_hot; no operating point at slow_cold_hv, fast_mos_slow_rc and slow_mos_fast_rc in that run | see X2 |
+
+**X1. A3's 7 MHz window misses where vcm and the swing part ways.** vcm = 0.05 vdd + 20 uA (Ra || Rb) pairs low
+vdd with high R; with low R at low vdd it falls to 0.372 V (slow_mos_fast_rc) and 0.393 V (fast_hot_lv), and A3's
+trough reaches 0.127 and 0.148 V against the 0.15 V edge of its window. Not mended in this step. It is listed on
+signoff/pending (a3_window_crossings); a vcm that follows the transistors' corner rather than the resistors' is
+the next try.
+
+**X2. loops at the crossings ran before the guesses of bench loops were fixed** (C21's run order with en low), and
+fell back to ngspice's transient operating point at three crossings. It was not run again at the crossings.
 
 ## Calibration (second cut: preamplifier, power-up ramp, decision noise)
 
