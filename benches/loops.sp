@@ -1,7 +1,7 @@
 kalmod loops: phase margin of every feedback amplifier outside the filter (row pm_aux)
 * Each loop is a follower, so its loop gain comes from the closed-loop ratio H of output to reference:
-* T = H / (1 - H). aux_pm_deg is the least margin of the vcm buffer, the mixer's gate-bias loop (en high
-* and low) and the two trim DACs' current loops.
+* T = H / (1 - H). aux_pm_deg is the least margin of the vcm buffer, the mixer's gate-bias loop and the
+* two trim DACs' current loops.
 .include cells/kalmod.spice
 .include benches/lib/dac.sp
 .include benches/lib/kalmod_nodeset.sp

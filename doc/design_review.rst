@@ -98,7 +98,7 @@ Figures name their run. CI run R2 is the sign-off run of this step (see the READ
    * - R14
      - A3 clips at the 7 MHz setting at slow_hot because RP is rsil
      - medium
-     - FILL
+     - RP in rppd; vcm = 0.05 vdd + 20 uA (Ra || Rb), 0.44-0.45 V at the slow corners (design notes B14)
      - project row a3_window_7mhz at every corner; im3 at the 50 MHz setting
    * - R15
      - the LO's frequency margin at slow_hot is smaller than extraction will add
@@ -131,8 +131,9 @@ Figures name their run. CI run R2 is the sign-off run of this step (see the READ
    * - F1
      - the mixer port equivalent assumed k <= 1, while ssb measures k of 1.02 to 1.19
      - low
-     - FILL
-     - FILL
+     - the benches use k = 1.2, and cnr, where a lighter load filters the noise least, 1.02; runs at
+       both ends move no row (design notes B15)
+     - swing7, im3, cnr and pm at their worst corners with k = 1.2 and 1.02
    * - F2
      - the plan's phase width (165-175 ps at half swing) cannot hold together with S3's rule
      - low
@@ -172,5 +173,28 @@ Figures name their run. CI run R2 is the sign-off run of this step (see the READ
      - an ideal bench current into the bias cell's NMOS diode left a node with almost no capacitance
        (timestep too small at fast_hot seed 1 of the cal bench)
      - low
-     - FILL
+     - the cal bench gives its 10 uA source an output capacitance of 0.5 pF; the bias cell is unchanged
      - row offset at every corner and seed
+   * - F10
+     - the LO generator starts only on a running clock (no LO at the slow corners with the clock and en
+       starting together)
+     - low
+     - none in the circuit: the clock must run before en rises (README, pins); the divider then starts
+       at every en timing across a clock period
+     - power and lo_margin raise en after the clock starts
+   * - F11
+     - the drawn wiring loads logen with 50-87 fF per net, and the extracted core divides by about 3
+     - high
+     - open: a compact latch and phase-gate layout, or logen sized for the drawn loads
+     - signoff/lo_mixer.toml, row sideband_loss on the extraction (pending)
+   * - F12
+     - at crossings of the ranges (low-R passives at low supply, and the reverse) vcm leaves its window
+       and A3 clips at the 7 MHz setting
+     - medium
+     - open: a vcm that follows the transistors' corner
+     - crossed-corner runs outside CI (design notes X1, X2; pending key crossed_corners)
+   * - F13
+     - with en high and the clock still the whole modulator has no DC point that ngspice finds
+     - low
+     - bench loops runs the gate-bias loop in the calibration state; the cell alone covers en high
+     - row pm_aux; pending key mixer_bias_loop_en_high

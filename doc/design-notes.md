@@ -405,7 +405,8 @@ fast_mos_slow_rc (ff, 105 C, 1.32 V, high R and C), sf_cold (sf, -40 C, 1.08 V) 
 | startup | 12.2 mV (slow_mos_fast_rc) | met |
 | cmpth | 0.042 mV (slow_mos_fast_rc) | met |
 | swing7 | -23.1 mV (slow_mos_fast_rc), -2.0 mV (fast_hot_lv) | **missed** |
-| loops | 58.7 deg or more at fast_hot_lv, sf_cold, fs_hot; no operating point at slow_cold_hv, fast_mos_slow_rc and slow_mos_fast_rc in that run | see X2 |
+| lo_margin | high margin 0.091 V (fast_hot_lv), phases ordered at every crossing | met |
+| loops | 63.8 deg (fs_hot); refused at slow_cold_hv (no DC point), fast_mos_slow_rc (vcm 0.495 V) and slow_mos_fast_rc (vcm 0.372 V) | **missed** |
 
 **X1. A3's 7 MHz window misses where vcm and the swing part ways.** vcm = 0.05 vdd + 20 uA (Ra || Rb) pairs low
 vdd with high R; with low R at low vdd it falls to 0.372 V (slow_mos_fast_rc) and 0.393 V (fast_hot_lv), and A3's
@@ -413,8 +414,11 @@ trough reaches 0.127 and 0.148 V against the 0.15 V edge of its window. Not mend
 signoff/pending (a3_window_crossings); a vcm that follows the transistors' corner rather than the resistors' is
 the next try.
 
-**X2. loops at the crossings ran before the guesses of bench loops were fixed** (C21's run order with en low), and
-fell back to ngspice's transient operating point at three crossings. It was not run again at the crossings.
+**X2. bench loops refuses three crossings.** Its state check holds vcm to 0.38-0.47 V, and vcm reads 0.495 V at
+fast_mos_slow_rc and 0.372 V at slow_mos_fast_rc, for the reason of X1. At slow_cold_hv (1.32 V) the whole
+modulator's DC point fails and the transient fallback stops with "timestep too small": the guesses of
+benches/lib/kalmod_nodeset.sp hold their highs at 1.08 V. Not mended in this step; listed on signoff/pending
+(a3_window_crossings).
 
 ## Calibration (second cut: preamplifier, power-up ramp, decision noise)
 
