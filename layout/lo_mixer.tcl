@@ -283,27 +283,21 @@ proc mos_escapes {inst} {
 
     # drain and source
     set half [expr {([lindex $contacts 0 3] - [lindex $contacts 0 1]) / 2.0}]
-    if {[llength $cols] == 2 && $half < 0.3} {
-        # 0.5 um finger: the gate vias' Metal2 endcaps leave 0.2 um for the drain and source bars,
-        # so their vias move 0.02 um outwards and the bars end 0.05 um past them (M2.b, M2.c1)
+    if {[llength $cols] == 2} {
         lassign $cols c0 c1
-        rect via1 [expr {$c0 - 0.12}] [expr {$yc - 0.1}] [expr {$c0 + 0.08}] [expr {$yc + 0.1}]
-        rect metal2 [expr {$left - 1.3}] [expr {$yc - 0.1}] [expr {$c0 + 0.125}] [expr {$yc + 0.1}]
+        if {$half < 0.3} {
+            # 0.5 um finger: the gate vias' Metal2 endcaps leave 0.2 um for the drain and source bars,
+            # so their vias move 0.02 um outwards and the bars end 0.05 um past them (M2.b, M2.c1)
+            lassign {0.12 0.08 0.1 0.1 0.125} vout vin vh bh bend
+        } else {
+            lassign {0.11 0.11 0.13 0.15 0.11} vout vin vh bh bend
+        }
+        rect via1 [expr {$c0 - $vout}] [expr {$yc - $vh}] [expr {$c0 + $vin}] [expr {$yc + $vh}]
+        rect metal2 [expr {$left - 1.3}] [expr {$yc - $bh}] [expr {$c0 + $bend}] [expr {$yc + $bh}]
         cut via2 [expr {$left - 1.15}] $yc
         lappend points $d [expr {$left - 1.15}] $yc
-        rect via1 [expr {$c1 - 0.08}] [expr {$yc - 0.1}] [expr {$c1 + 0.12}] [expr {$yc + 0.1}]
-        rect metal2 [expr {$c1 - 0.125}] [expr {$yc - 0.1}] [expr {$right + 0.7}] [expr {$yc + 0.1}]
-        cut via2 [expr {$right + 0.55}] $yc
-        lappend points $s [expr {$right + 0.55}] $yc
-        set xb [expr {$left - 1.75}]
-    } elseif {[llength $cols] == 2} {
-        lassign $cols c0 c1
-        rect via1 [expr {$c0 - 0.11}] [expr {$yc - 0.13}] [expr {$c0 + 0.11}] [expr {$yc + 0.13}]
-        rect metal2 [expr {$left - 1.3}] [expr {$yc - 0.15}] [expr {$c0 + 0.11}] [expr {$yc + 0.15}]
-        cut via2 [expr {$left - 1.15}] $yc
-        lappend points $d [expr {$left - 1.15}] $yc
-        rect via1 [expr {$c1 - 0.11}] [expr {$yc - 0.13}] [expr {$c1 + 0.11}] [expr {$yc + 0.13}]
-        rect metal2 [expr {$c1 - 0.11}] [expr {$yc - 0.15}] [expr {$right + 0.7}] [expr {$yc + 0.15}]
+        rect via1 [expr {$c1 - $vin}] [expr {$yc - $vh}] [expr {$c1 + $vout}] [expr {$yc + $vh}]
+        rect metal2 [expr {$c1 - $bend}] [expr {$yc - $bh}] [expr {$right + 0.7}] [expr {$yc + $bh}]
         cut via2 [expr {$right + 0.55}] $yc
         lappend points $s [expr {$right + 0.55}] $yc
         set xb [expr {$left - 1.75}]
