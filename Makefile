@@ -13,6 +13,7 @@ TEMP    ?= 27
 VDD     ?= 1.2
 SEED    ?= 1
 JOBS    ?= $(shell nproc)
+JOBS_REST := $(shell n=$(JOBS); echo $$(( n > 1 ? n - 1 : 1 )))
 
 .PHONY: sim cal logic test cases signoff pending layout pex model clean draw
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -57,11 +58,14 @@ cases:
 
 # The whole check: the input cases, then every sign-off check; the pending list is printed last,
 # whatever came before. It fails if a case fails (listed misses aside) or signoff says FAIL or ERROR.
+# The drawn core's run is one long transient of its extraction, so it runs beside the modulator's on one
+# core of its own and its report is printed after.
 test:
 	@rc=0; bash scripts/run_cases.sh || rc=1; \
 	 $(MAKE) -s draw || rc=1; \
-	 signoff run $(CONFIG) -j $(JOBS) || rc=1; \
-	 signoff run signoff/lo_mixer.toml -j $(JOBS) || rc=1; \
+	 mkdir -p build; signoff run signoff/lo_mixer.toml -j 1 > build/lo_mixer_signoff.log 2>&1 & core=$$!; \
+	 signoff run $(CONFIG) -j $(JOBS_REST) || rc=1; \
+	 wait $$core || rc=1; cat build/lo_mixer_signoff.log; \
 	 $(MAKE) -s pending; exit $$rc
 
 signoff:

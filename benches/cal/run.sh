@@ -34,8 +34,20 @@ iverilog -g2012 -P kalmod_cosim.N_SETTLE=7 -P kalmod_cosim.N_SETTLE_LSB=5 -P kal
   -P kalmod_cosim.N_MEAS=4 -o "$DIR/kalmod_cosim.vvp" "$ROOT/rtl/kalmod_cal.sv" "$ROOT/rtl/kalmod_cosim.sv" \
   > "$DIR/iverilog.log" 2>&1 || die "iverilog failed; see $DIR/iverilog.log"
 deck "$ROOT/benches/cal.sp" "$DIR/tran.sp"
-(cd "$DIR" && stdbuf -oL ngspice -b tran.sp > tran.log 2>&1) || die "the transient failed; see $DIR/tran.log"
-failed "$DIR/tran.log" && die "the transient failed; see $DIR/tran.log"
+# A latch decision can collapse the step at reltol 1e-3 ("Timestep too small", 5 of 100 runs in CI run
+# R2), so such a run is repeated once at the tighter 5e-4 and says so in tran_retry. Any other failure,
+# or a second one, ends the run.
+tran() { (cd "$DIR" && stdbuf -oL ngspice -b tran.sp > tran.log 2>&1) && ! failed "$DIR/tran.log"; }
+retry=0
+if ! tran; then
+  grep -q 'Timestep too small' "$DIR/tran.log" || die "the transient failed; see $DIR/tran.log"
+  mv "$DIR/tran.log" "$DIR/tran_first.log"
+  sed -i 's/reltol=1e-3 /reltol=5e-4 /' "$DIR/tran.sp"
+  grep -q 'reltol=5e-4 ' "$DIR/tran.sp" || die "no reltol to tighten in $DIR/tran.sp"
+  tran || die "the transient failed at reltol 5e-4 too; see $DIR/tran.log"
+  retry=1
+fi
+echo "tran_retry = $retry"
 params=$(python3 "$ROOT/benches/cal/figures.py" --params "$DIR/tran.log") || exit 1
 
 # NOISE
