@@ -80,7 +80,8 @@ Figures name their run. CI run R2 is the sign-off run of this step (see the READ
      - high
      - a cal run at reltol 1e-3 (R12) from a power-up ramp, 63-84 s; the power bench reads one period
        of an 8.75 MHz in-band tone with the LO on for about 145 ns; ssb starts its LO later
-     - README records the run's wall time, core-minutes and longest single run (CI run R2)
+     - README records the run's wall time, core-minutes and longest single run: CI run R2 took 263
+       core-minutes and 37.5 minutes on 8 cores, over the 240 and 30 of the plan (open)
    * - R12
      - the latch alone moved its threshold by up to +/-30 mV at reltol 1e-3
      - high
@@ -104,7 +105,8 @@ Figures name their run. CI run R2 is the sign-off run of this step (see the READ
      - the LO's frequency margin at slow_hot is smaller than extraction will add
      - medium
      - estimated wire loads on logen's internal nets; logen reworked to form its phases from 3.08 GHz
-     - project row lo_margin (bench lo_margin) at every corner
+     - project row lo_margin (bench lo_margin) at every corner on the schematic (met in CI run R2); on
+       the extraction the divider fails (F11)
    * - S1
      - the offset row could not see comparator or filter noise at the decision instant
      - high

@@ -26,7 +26,53 @@ logen, mixer, lo_mixer, bias and the top kalmod. The logic (rtl/) holds kalmod_c
 search), kalmod_ctrl (the pole setting decoder) and kalmod_cosim (the d_cosim wrapper for the benches).
 lo_mixer, the LO generator with the mixer, is drawn by layout/lo_mixer.tcl.
 
-RESULTS_PLACEHOLDER
+## Results
+
+Every figure below comes from **CI run R2**: `bash .ci/run` (which calls `make test`) in a clean clone of
+commit aa89c0c with an empty HOME, started 2026-12-20 06:51 UTC on an 8-core machine. The source is the
+schematic, with transistors throughout. lo_mixer is drawn and passes DRC and LVS, but its extraction
+fails sideband_loss (last row), so signoff/kalmod.toml still simulates its schematic, which carries no
+estimated wire loads now that the layout matches it. Worst is the worst value over the corners (and
+seeds) that the row runs.
+
+| row | limit | worst (corner) | other corners | status |
+|---|---|---|---|---|
+| cnr_48m, CNR at 48 MHz, 20 MHz pole (dBc/Hz) | ≤ −153 | −160.8 (fast_hot) | typ −163.9, slow_cold −166.5, slow_hot −164.8, fast_cold −162.8 | met; stretch −158 met too |
+| sideband_loss, 14 MHz, mixer input to RF (dB) | ≤ 3, typ | 1.35 (typ) | | met on the schematic |
+| image, same run (dBc) | ≤ −30 | −47.1 (slow_hot) | typ −60.7, slow_cold −51.9, fast_cold −70.2, fast_hot −76.7 | met on the schematic |
+| image_mismatch, 10 seeds at typ (dBc) | ≤ −30 | −36.8 (seed 2) | −61.1 to −41.8 for the other nine | met on the schematic |
+| im3, 4 + 5 MHz, 0.2 V peak each, 50 MHz pole (dBc) | ≤ −55 | −57.1 (slow_hot) | typ −65.5, slow_cold −60.4, fast_cold −70.1, fast_hot −66.9 | met |
+| offset, after calibration with the decision noise, 20 seeds (mV) | ≤ 2.5 | 1.26 (slow_hot, seed 18) | typ 1.05, slow_cold 1.12, fast_cold 1.00, fast_hot 1.22; cal_err 0 on all 100 runs | met |
+| pm_filter, 7 / 20 / 50 MHz (deg) | ≥ 50 | 71.7 (slow_hot, 50 MHz) | typ 73.2 | met |
+| pm_cmfb, 7 / 20 / 50 MHz (deg) | ≥ 50 | 53.9 (fast_cold, 50 MHz) | typ 58.0 | met |
+| pm_aux, vcm buffer, trim DAC and mixer bias loops (deg) | ≥ 50 | 54.8 (slow_cold) | typ 67.4, slow_hot 63.1, fast_cold 68.3, fast_hot 68.3 | met |
+| power, LO on, 0.25 Vrms 8.75 MHz tone (mW) | ≤ 30, typ | 26.0 (typ) | slow_cold 18.5, slow_hot 19.1, fast_cold 33.5, fast_hot 34.0 (not bound) | met |
+| function_typ, whole modulator's wanted sideband against the mixer input (dB) | ≥ −3, typ | −1.39 (typ) | slow_cold −1.41, slow_hot −1.90, fast_cold −1.17, fast_hot −1.37 (not bound) | met |
+| function, whole modulator's image against the wanted sideband (dBc) | ≤ −30 | −45.9 (slow_hot) | typ −55.3, slow_cold −56.7, fast_cold −60.6, fast_hot −58.5 | met |
+| logic_bench, failures of the logic's bench | 0 | 0 | | met |
+| model_gain, aclr_model, flow_setup, flow_hold, flow_drc | | not built | | pending (third step of the plan) |
+| a3_window_7mhz (project row), A3's window margin at the 7 MHz setting (mV) | ≥ 0 | 9.7 (slow_cold) | typ 25.0, slow_hot 15.7, fast_cold 29.3, fast_hot 25.1 | met |
+| cmp_threshold (project row), comparator threshold at reltol 1e-3 against 1e-5 (mV) | ≤ 0.1 | 0.023 (slow_cold) | typ 0.005 | met |
+| lo_margin (project row), four 25 % phases from 3.08 GHz | phase_ok = 1 | 1 at every corner | high margin 0.110 V (slow_hot) to 0.252 V (fast_cold) | met on the schematic |
+| startup_cm (project row), output CM error after a power-up ramp (mV) | ≤ 50 | 12.7 (slow_cold) | typ 9.0 | met |
+| mixer_vgs_max (project row), largest mixer-device VGS/VGD (V) | ≤ 1.5 | 1.345 (fast_cold) | typ 1.239 | met |
+| lo_mixer sideband_loss on the extraction (dB) | ≤ 3, typ | 30.4 (typ) | | **not met**: the drawn wiring slows logen's divider; pending |
+
+The whole modulator at typ (bench power, the same run) takes the 8.75 MHz bench DAC tone at 57.3 % of full
+scale to 0.256 Vrms at the mixer input and to the upper sideband at 1.40875 GHz, with the LO from the
+2.8 GHz clock: wanted sideband −1.39 dB against the mixer input, image −55.3 dBc, LO feedthrough
+−53.4 dBc with the trim codes at mid-scale.
+
+The calibration (bench cal, the same run) starts from a supply and bias ramp, releases rst_n at 0.8 us
+and reads the residual in the cal_meas window. Its decision noise is 0.20 mV rms (cold corners) to
+0.32 mV rms (slow_hot), and offset_mv adds 3 sigma / sqrt(2) of it to the residual. Five of the 100 runs
+were repeated at reltol 5e-4 after "timestep too small" at 1e-3 (design notes K22).
+
+Run R2 took 37.5 minutes of wall time (`make test` 2,245 s) and 263 core-minutes (user and system time
+of `bash .ci/run`), with SIGNOFF OPEN for both configurations. That is over the plan's 240 core-minutes
+and 30 minutes. The cal bench takes 151 of them (81 to 170 s a run with seven runs sharing the
+machine; 63 to 70 s alone at typ), ssb 41, power 38 and the extracted core's ssb 16. The longest single
+run was power at fast_cold, 602 s.
 
 ## Pins
 
@@ -71,7 +117,8 @@ SG13G2 kit under $PDK_ROOT, GNU make, bash, python3 and the sign-off command `si
   takes ss with high R and C, fast takes ff with low R and C), TEMP from -40 to 105 C and VDD from 1.08
   to 1.32 V. It prints power_mw, gain_db, image_dbc, loft_dbc, vin_vrms and dac_share.
 - `make cal SEED=N` runs the cal bench at typ with signoff's mismatch draw N (two samples) and prints
-  each residual, the decision noise, cal_err and the codes. The sign-off run's offset row uses seeds 1 to
+  each residual, the decision noise, the preamplifier's gain, cal_err and tran_retry (1 where a run
+  was repeated at reltol 5e-4). The sign-off run's offset row uses seeds 1 to
   20 at every corner.
 - `make layout` draws lo_mixer into build/layout and runs the kit's DRC through signoff; `make pex` runs
   LVS and writes the C-only extraction to build/extracted.

@@ -459,3 +459,20 @@ share is not simulated: it is taken as 1 mV rms (above kT/C of its ~10 fF nodes,
 preamplifier's gain, about 1 % of sigma.
 
 **K21. Editing a bench script while signoff runs it breaks the run**, because bash reads a script as it goes.
+
+**K22. Five of 100 cal runs stopped with "Timestep too small".** Run R2a (`bash .ci/run` in a clean clone of
+d2f8f15, 2026-12-20 06:13 UTC): typ seed 6 at 3.92 us, fast_cold seeds 10 and 18, fast_hot seeds 14 and 16, once
+with "trouble with node xcmp.selqb", the others with the cause unrecorded, all at a step of 3.75e-21 s during the
+search. The other 95 read at most 1.26 mV (slow_hot) with cal_err 0. Typ seed 6 ran through at reltol 5e-4
+(code_i 115, residual +0.53 mV) and with trapezoidal integration (code_i 113, -0.90 mV). Fix: the command repeats
+such a run once at reltol 5e-4 and prints tran_retry = 1; the five runs then read 0.43-1.12 mV with cal_err 0
+(the command run by hand on R2a's run folders). The retry is the tighter tolerance, so it weakens nothing; its
+cost is about 100 s a retried run.
+
+## Sign-off runs
+
+**N1. The power bench timed out in run R2a.** Each of its five runs takes 152-291 s alone, but in R2a the machine
+also carried the retries of K22 and three crossed-corner runs, and three of five power runs passed signoff's
+10-minute limit. Fix: a 20-minute limit for that bench; nothing in the bench changed. CI run R2 was then run on an
+otherwise idle machine.
+
