@@ -78,15 +78,16 @@ Figures name their run. CI run R2 is the sign-off run of this step (see the READ
      - the second step's sign-off run at the first cut's rates: about 350 core-minutes before the
        other benches (cal about 130 s a run, the whole modulator about 21 minutes a corner)
      - high
-     - a cal run at reltol 1e-3 (R12) from a power-up ramp, 63-84 s; the power bench reads one period
+     - a cal run at reltol 1e-3 (R12) from a power-up ramp, 63-84 s alone (design runs, notes K14) and
+       81-170 s with seven runs sharing the machine (CI run R2); the power bench reads one period
        of an 8.75 MHz in-band tone with the LO on for about 145 ns; ssb starts its LO later
      - README records the run's wall time, core-minutes and longest single run: CI run R2 took 263
        core-minutes and 37.5 minutes on 8 cores, over the 240 and 30 of the plan (open)
    * - R12
      - the latch alone moved its threshold by up to +/-30 mV at reltol 1e-3
      - high
-     - a two-stage preamplifier (gain 50-137 over the corners) ahead of the latch, recovering within
-       one clk_cal cycle
+     - a two-stage preamplifier (gain 50-137 over the corners, design notes K14) ahead of the latch,
+       recovering within one clk_cal cycle
      - project row cmp_threshold (bench cmpth: threshold at the cal bench's tolerance against reltol
        1e-5 with 50 ps steps, within 0.1 mV, every corner)
    * - R13
@@ -144,7 +145,7 @@ Figures name their run. CI run R2 is the sign-off run of this step (see the READ
    * - F3
      - the plan's CP and RP clip A3 at slow_cold with the complex load
      - medium
-     - CP 200 pF differential (400 pF a side); A3 exceeds its 4 mW share at 5.0 mW
+     - CP 200 pF differential (400 pF a side); A3 exceeds its 4 mW share at 5.0 mW (design notes B10)
      - rows a3_window_7mhz, im3
    * - F4
      - the mixer's gate-bias replica returned 0.11-0.31 mA into vcm
@@ -163,13 +164,16 @@ Figures name their run. CI run R2 is the sign-off run of this step (see the READ
      - row offset at every corner and seed
    * - F7
      - the LO path formed its phases only to about 2.9 GHz at slow_hot, with 37 ps gate edges
+       (design notes C12, C13)
      - medium
      - as R15
      - project row lo_margin; ssb prints edge_ps
    * - F8
-     - the mixer's gate-bias loop had 43-45 degrees with en low (the calibration state)
+     - the mixer's gate-bias loop had 43-45 degrees with en low, the calibration state (design
+       notes C21)
      - medium
-     - a 3.3 kohm compensating resistor puts the zero in the left half-plane
+     - a 4.4 kohm compensating resistor puts the zero in the left half-plane (3.3 kohm left 48.9
+       degrees at slow_cold)
      - row pm_aux (bench loops, both en states)
    * - F9
      - an ideal bench current into the bias cell's NMOS diode left a node with almost no capacitance
@@ -186,6 +190,7 @@ Figures name their run. CI run R2 is the sign-off run of this step (see the READ
      - power and lo_margin raise en after the clock starts
    * - F11
      - the drawn wiring loads logen with 50-87 fF per net, and the extracted core divides by about 3
+       (design notes C30)
      - high
      - open: a compact latch and phase-gate layout, or logen sized for the drawn loads
      - signoff/lo_mixer.toml, row sideband_loss on the extraction (pending)
