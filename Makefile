@@ -5,6 +5,7 @@
 #   make test                                                   input cases, the drawing, every sign-off run
 #   make layout                                                 lo_mixer drawn by Magic, then DRC
 #   make pex                                                    LVS and the C-only extraction of lo_mixer
+#   make extract                                                the extraction only, fingers merged (after make layout)
 #   make model                                                  not built yet (exit non-zero)
 SHELL   := /bin/bash
 CONFIG  := signoff/kalmod.toml
@@ -13,9 +14,8 @@ TEMP    ?= 27
 VDD     ?= 1.2
 SEED    ?= 1
 JOBS    ?= $(shell nproc)
-JOBS_REST := $(shell n=$(JOBS); echo $$(( n > 1 ? n - 1 : 1 )))
 
-.PHONY: sim cal logic test cases signoff pending layout pex model clean draw
+.PHONY: sim cal logic test cases signoff pending layout pex model clean draw extract
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Inputs are checked when make reads this file, before any run starts or any folder is emptied, so
@@ -32,7 +32,7 @@ ifneq ($(filter cal,$(MAKECMDGOALS)),)
     $(error $(CAL_CHECK))
   endif
 endif
-ifneq ($(filter layout pex,$(MAKECMDGOALS)),)
+ifneq ($(filter layout pex extract,$(MAKECMDGOALS)),)
   KIT_CHECK := $(shell scripts/args.sh kit 2>&1)
   ifneq ($(.SHELLSTATUS),0)
     $(error $(KIT_CHECK))
@@ -58,13 +58,13 @@ cases:
 
 # The whole check: the input cases, then every sign-off check; the pending list is printed last,
 # whatever came before. It fails if a case fails (listed misses aside) or signoff says FAIL or ERROR.
-# The drawn core's run is one long transient of its extraction, so it runs beside the modulator's on one
-# core of its own and its report is printed after.
+# The drawn core's run (DRC, LVS, its fault and one ssb run) goes beside the modulator's on one more
+# job, and its report is printed after.
 test:
 	@rc=0; bash scripts/run_cases.sh || rc=1; \
-	 $(MAKE) -s draw || rc=1; \
+	 $(MAKE) -s draw extract || rc=1; \
 	 mkdir -p build; signoff run signoff/lo_mixer.toml -j 1 > build/lo_mixer_signoff.log 2>&1 & core=$$!; \
-	 signoff run $(CONFIG) -j $(JOBS_REST) || rc=1; \
+	 signoff run $(CONFIG) -j $(JOBS) || rc=1; \
 	 wait $$core || rc=1; cat build/lo_mixer_signoff.log; \
 	 $(MAKE) -s pending; exit $$rc
 
@@ -88,9 +88,14 @@ draw:
 layout: draw
 	@signoff run signoff/lo_mixer.toml --only drc -j 1 --out build/layout/drc
 
-pex: layout
+# Magic's extraction, then its fingers merged into the netlist that the benches simulate and that
+# signoff matches against the schematic (the extracted key of both configurations).
+extract:
+	@signoff extract signoff/lo_mixer.toml lo_mixer -D merged=
+	@python3 layout/lo_mixer_merge.py build/extracted/lo_mixer.spice build/extracted/lo_mixer_merged.spice
+
+pex: layout extract
 	@signoff run signoff/lo_mixer.toml --only lvs,pex -j 1 --out build/layout/pex
-	@signoff extract signoff/lo_mixer.toml lo_mixer
 
 model:
 	@false

@@ -62,7 +62,9 @@ aadc [rst_n cal_start comp] [d_rst d_cs d_comp] adcb
 .model adcb adc_bridge(in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p)
 acal [d_clk d_rst d_cs d_comp] [dti7 dti6 dti5 dti4 dti3 dti2 dti1 dti0 dtq7 dtq6 dtq5 dtq4 dtq3 dtq2 dtq1 dtq0
 + d_selq d_swap d_strobe d_en d_meas d_done d_err] kalcal
-.model kalcal d_cosim(simulation="ivlng" sim_args=["kalmod_cosim.vvp"] delay=10p)
+* The logic's outputs follow clk_cal by 0.3 ns, not 10 ps, so that the step that restarts after the
+* edge's breakpoint lands on them and is not cut into a train of picosecond steps.
+.model kalcal d_cosim(simulation="ivlng" sim_args=["kalmod_cosim.vvp"] delay=300p)
 adac [dti7 dti6 dti5 dti4 dti3 dti2 dti1 dti0 dtq7 dtq6 dtq5 dtq4 dtq3 dtq2 dtq1 dtq0
 + d_selq d_swap d_strobe d_en d_meas d_done d_err]
 + [ti7r ti6 ti5 ti4 ti3 ti2 ti1 ti0 tq7r tq6 tq5 tq4 tq3 tq2 tq1 tq0 selq swap strobe en cal_meas cal_done cal_err] dacb
@@ -81,15 +83,19 @@ vbrk brk 0 pwl(0 0 {1/26e6} 1 r=0)
 rbrk brk 0 1k
 
 * ACCURACY
-* reltol 1e-3 decides right with the preamplifier ahead of the latch (bench cmpth). xtrtol = 7 keeps
-* ngspice's usual truncation tolerance, which XSPICE would otherwise cut to 1. 3 ns steps: with 5 ns a
-* rejected step after a clock event made d_cosim report "time reversal".
+* reltol 1e-3 with 6 ns steps decides right with the preamplifier ahead of the latch (bench cmpth).
+* xtrtol = 7 keeps ngspice's usual truncation tolerance, which XSPICE would otherwise cut to 1. Steps
+* of 5 ns made d_cosim report "time reversal" before the edge breakpoints above, and 6 ns steps are
+* used with them. The command repeats a run stopped that way at 3 ns and reltol 5e-4.
 .option method=gear reltol=1e-3 xtrtol=7 itl4=50
-.save v(cpip) v(cpin) v(cpqp) v(cpqn) v(rst_n) v(cal_meas) v(cal_done) v(cal_err)
-+ v(ti7) v(ti6) v(ti5) v(ti4) v(ti3) v(ti2) v(ti1) v(ti0) v(tq7) v(tq6) v(tq5) v(tq4) v(tq3) v(tq2) v(tq1) v(tq0)
+
+* Every node voltage is kept, so that the command can hand the final state to the noise deck as
+* its nodesets.
+.save allv
 .control
 set num_threads=1
-tran 3n 6.3u 0 3n
+* cal_done rises at 6.04 us with the command's N_END and N_MEAS
+tran 3n 6.1u 0 6n
 let vh = vhalf
 
 * MEASUREMENTS
@@ -145,5 +151,6 @@ if t_m1 gt 0 and t_m2 gt t_m1 + 100n and t_done gt 0
   echo "offset_i_mv = $&offset_i_mv"
   echo "offset_q_mv = $&offset_q_mv"
 end
+write state.raw
 .endc
 .end

@@ -1,5 +1,5 @@
 kalmod cmpth: the comparator's decision threshold at the cal bench's tolerance (row cmp_threshold)
-* threshold_err_mv = largest |threshold at reltol 1e-3, 3 ns steps - threshold at reltol 1e-5, 50 ps steps|
+* threshold_err_mv = largest |threshold at reltol 1e-3, 6 ns steps - threshold at reltol 1e-5, 50 ps steps|
 .include cells/comparator.spice
 .param tclk=38.462n vcm=0.42 vbig=60m
 
@@ -71,7 +71,7 @@ while run lt 4
     alter vqp dc = $&xp
     alter vqn dc = $&xn
     if run lt 2
-      tran 0.1n 86n 0 3n
+      tran 0.1n 86n 0 6n
     else
       tran 10p 86n 0 50p
     end

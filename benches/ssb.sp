@@ -13,8 +13,11 @@ kalmod ssb: wanted-sideband loss and image of the LO generator and mixer (rows s
 .param hx={1 + rp*kest*gmx} hy={rp*(2*3.14159265*fbb*cp + kest*gmx)} hmag={sqrt(hx*hx + hy*hy)}
 .param asrc={sqrt(2)*vin_rms*hmag/2}
 * RUN PLAN
-* The tone settles in the pole with the LO stopped, in long steps. en rises at ten, so the LO start
-* is in the run, and the read starts 30 ns later, once the gate bias has settled.
+* The tone settles in the pole with the clock stopped. The clock starts 2 ns before en rises at ten,
+* as in the product, so the LO start is in the run. The read starts 30 ns after en, with the gate bias
+* within 12 mV of its level at the end of the run (typ). Its remaining drift leaks into the image bin,
+* so image_dbc reads high rather than low. The read is one whole tone period, over which the LO
+* leakage (one tone frequency from both bins) and C-IM3 (two from the image) drop out.
 .param ten=20n tm1=50n nper=1 tstop={tm1 + nper/fbb}
 .csparam tstop={tstop} tm1={tm1} fbb={fbb} flo={flo} gmx={gmx} vddv={vdd}
 
@@ -29,9 +32,9 @@ xdfi ib_fi ib_fi 0 0 sg13_lv_nmos w=4u l=1u
 xdfq ib_fq ib_fq 0 0 sg13_lv_nmos w=4u l=1u
 xdti ib_ti ib_ti 0 0 sg13_lv_nmos w=4u l=4u
 xdtq ib_tq ib_tq 0 0 sg13_lv_nmos w=4u l=4u
-* 2.8 GHz differential bench clock, 20 ps edges
-vckp clkp 0 pulse(0 {vdd} 0 20p 20p {0.5/fclk - 20p} {1/fclk})
-vckn clkn 0 pulse(0 {vdd} {0.5/fclk} 20p 20p {0.5/fclk - 20p} {1/fclk})
+* 2.8 GHz differential bench clock, 20 ps edges, from 2 ns before en
+vckp clkp 0 pulse(0 {vdd} {ten - 2n} 20p 20p {0.5/fclk - 20p} {1/fclk})
+vckn clkn 0 pulse(0 {vdd} {ten - 2n + 0.5/fclk} 20p 20p {0.5/fclk - 20p} {1/fclk})
 ven en 0 pwl(0 0 {ten} 0 {ten + 50p} {vdd})
 
 * A3 STAND-INS
@@ -71,8 +74,12 @@ xpr2 d2 gpr s2 0 sg13_lv_nmos w=48u l=0.13u ng=24
 xpr3 d3 gpr s3 0 sg13_lv_nmos w=48u l=0.13u ng=24
 xpr4 d4 gpr s4 0 sg13_lv_nmos w=48u l=0.13u ng=24
 
-.option method=gear reltol=1e-3
-.save v(ip) v(in) v(qp) v(qn) v(rfp) v(rfn) i(vmip) i(vdd) v(en)
+* Trapezoidal integration with steps up to 1 ns: the clock's pulse corners are breakpoints, and the
+* error control keeps the step near 8 ps with the LO running. This takes a third fewer iterations
+* than 5 ps steps. Against those, loss_db moved by up to 0.03 dB, vgs_max_v by up to 8 mV and the gate
+* levels by up to 10 mV over four corners.
+.option reltol=1e-3 klu
+.save v(ip) v(in) v(qp) v(qn) v(rfp) v(rfn) i(vmip) i(vdd)
 .save v(xdut.xmx.g0) v(xdut.xmx.g1) v(xdut.xmx.g2) v(xdut.xmx.g3)
 .save v(xdut.xmx.vb) v(xdut.xmx.enb) v(xdut.xmx.vu) v(vcm) i(vmvcm)
 .save i(vd1) i(vd2) i(vd3) i(vd4)
@@ -101,7 +108,7 @@ end
 let vthr = vth
 
 * ---- transient ----
-tran 5p $&tstop 0 5p
+tran 5p $&tstop 0 1n
 let tm1 = const.tm1
 let tstop = const.tstop
 let fbb = const.fbb

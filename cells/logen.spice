@@ -3,30 +3,30 @@
 * CLOCKED INVERTERS
 * Both internal nodes are driven on both edges while ck is high; ckb is the clock NAND's own output,
 * so en = 0 (ck low, ckb high) leaves the latch opaque and the reset alone sets it.
-xmd  mb d t1 vss sg13_lv_nmos w=6u l=0.13u ng=3       ; data, mb = not d
-xmc1 t1 ck vss vss sg13_lv_nmos w=6u l=0.13u ng=3     ; clock
-xpd  mb d u1 vdd sg13_lv_pmos w=8u l=0.13u ng=4       ; data pull-up
-xpc1 u1 ckb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4    ; clock
-xmdb m db t2 vss sg13_lv_nmos w=6u l=0.13u ng=3       ; matched to xmd
-xmc2 t2 ck vss vss sg13_lv_nmos w=6u l=0.13u ng=3     ; matched to xmc1
-xpdb m db u2 vdd sg13_lv_pmos w=8u l=0.13u ng=4       ; matched to xpd
-xpc2 u2 ckb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4    ; matched to xpc1
+xmd  mb d t1 vss sg13_lv_nmos w=12u l=0.13u ng=6      ; data, mb = not d; 2x for the drawn ~28 fF on m and mb
+xmc1 t1 ck vss vss sg13_lv_nmos w=12u l=0.13u ng=6    ; clock, as xmd
+xpd  mb d u1 vdd sg13_lv_pmos w=18u l=0.13u ng=9      ; data pull-up, 2.25x: the drawn latch rose slowest
+xpc1 u1 ckb vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9   ; clock, as xpd
+xmdb m db t2 vss sg13_lv_nmos w=12u l=0.13u ng=6      ; matched to xmd
+xmc2 t2 ck vss vss sg13_lv_nmos w=12u l=0.13u ng=6    ; matched to xmc1
+xpdb m db u2 vdd sg13_lv_pmos w=18u l=0.13u ng=9      ; matched to xpd
+xpc2 u2 ckb vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9   ; matched to xpc1
 
 * KEEPER AND RESET
 * The keepers finish a half-done write within the hold phase. The first clock after en rises is a
 * runt, and with 1 um keepers at slow_cold m stayed at 0.7 V, so the next latch read d = db = 1 and
 * the ring locked with q = qb = 1 in both latches.
-xkp1 m mb vdd vdd sg13_lv_pmos w=3u l=0.13u           ; holds, still loses to the clocked inverters
-xkn1 m mb vss vss sg13_lv_nmos w=1u l=0.13u
-xkp2 mb m vdd vdd sg13_lv_pmos w=3u l=0.13u           ; matched to xkp1
-xkn2 mb m vss vss sg13_lv_nmos w=1u l=0.13u           ; matched to xkn1
-xrst m rst vss vss sg13_lv_nmos w=2u l=0.13u          ; q = 0 while en = 0: beats the 3 um keeper
+xkp1 m mb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3      ; holds; at 4 um the ring locked (schematic, slow)
+xkn1 m mb vss vss sg13_lv_nmos w=2u l=0.13u
+xkp2 mb m vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3      ; matched to xkp1
+xkn2 mb m vss vss sg13_lv_nmos w=2u l=0.13u           ; matched to xkn1
+xrst m rst vss vss sg13_lv_nmos w=4u l=0.13u ng=2     ; q = 0 while en = 0: beats the 6 um keeper
 
 * OUTPUT BUFFERS
-xbqn q mb vss vss sg13_lv_nmos w=4u l=0.13u ng=2      ; next latch and two phase gates, ~50 fF
-xbqp q mb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xbbn qb m vss vss sg13_lv_nmos w=4u l=0.13u ng=2      ; matched to the q buffer
-xbbp qb m vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xbqn q mb vss vss sg13_lv_nmos w=10u l=0.13u ng=5     ; next latch, a phase gate and ~30 fF of drawn wire
+xbqp q mb vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9
+xbbn qb m vss vss sg13_lv_nmos w=10u l=0.13u ng=5     ; matched to the q buffer
+xbbp qb m vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9
 .ends logen_latch
 
 .subckt logen_phase ck sel lo vdd vss
@@ -47,7 +47,7 @@ xyp y x vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10
 * so that yd rises once yr falls below Vtn, which comes early at slow_cold.
 xd1n yb y vss vss sg13_lv_nmos w=12u l=0.13u ng=6     ; sharp fall into the RC
 xd1p yb y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2      ; only resets yb
-xdr yb yr vss rppd w=1u l=1.3u                        ; 0.40 kohm
+xdr yb yr vss rppd w=1u l=1.1u                        ; 0.34 kohm, for the drawn y and zn at slow_cold
 xdc yr vss cap_cmim w=3.65u l=3.65u                   ; 20 fF
 xd2n yd yr vss vss sg13_lv_nmos w=16u l=0.13u ng=8    ; sets the threshold low on the falling yr
 xd2p yd yr vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6    ; the final NAND's 36 um input
@@ -70,18 +70,18 @@ xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * LATCH CLOCKS
-xbp1a ckpb clkp n1p vss sg13_lv_nmos w=6u l=0.13u ng=3 ; NAND2(clkp, en): the inverter and two PMOS clocks
-xbp1b n1p en vss vss sg13_lv_nmos w=6u l=0.13u ng=3
-xbp1c ckpb clkp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
+xbp1a ckpb clkp n1p vss sg13_lv_nmos w=12u l=0.13u ng=6 ; NAND2(clkp, en): inverter, PMOS clocks, 30 fF
+xbp1b n1p en vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+xbp1c ckpb clkp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 xbp1d ckpb en vdd vdd sg13_lv_pmos w=1u l=0.13u       ; only holds ckpb high while en = 0
-xbp2n ckp ckpb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; one latch's two clock devices (12 um)
-xbp2p ckp ckpb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xbn1a cknb clkn n1n vss sg13_lv_nmos w=6u l=0.13u ng=3 ; matched to the clkp side
-xbn1b n1n en vss vss sg13_lv_nmos w=6u l=0.13u ng=3
-xbn1c cknb clkn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
+xbp2n ckp ckpb vss vss sg13_lv_nmos w=10u l=0.13u ng=5 ; a latch's clock devices (24 um), 17 fF drawn
+xbp2p ckp ckpb vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9
+xbn1a cknb clkn n1n vss sg13_lv_nmos w=12u l=0.13u ng=6 ; matched to the clkp side
+xbn1b n1n en vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+xbn1c cknb clkn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 xbn1d cknb en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbn2n ckn cknb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xbn2p ckn cknb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xbn2n ckn cknb vss vss sg13_lv_nmos w=10u l=0.13u ng=5
+xbn2p ckn cknb vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9
 
 * PHASE CLOCKS
 * Full width, identical for clkp and clkn (I/Q skew); en = 0 holds them low.

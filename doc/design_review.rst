@@ -192,8 +192,10 @@ Figures name their run. CI run R2 is the sign-off run of this step (see the READ
      - the drawn wiring loads logen with 50-87 fF per net, and the extracted core divides by about 3
        (design notes C30)
      - high
-     - open: a compact latch and phase-gate layout, or logen sized for the drawn loads
-     - signoff/lo_mixer.toml, row sideband_loss on the extraction (pending)
+     - logen drawn compactly (no device rings, one short track a net) and its latch and clocks about
+       twice as wide (design notes C33 to C37): 33-37 fF on those nets
+     - rows sideband_loss, image and image_mismatch and project row lo_margin on the extraction
+       (signoff/kalmod.toml and signoff/lo_mixer.toml simulate it)
    * - F12
      - at crossings of the ranges (low-R passives at low supply, and the reverse) vcm leaves its window
        and A3 clips at the 7 MHz setting
@@ -205,3 +207,24 @@ Figures name their run. CI run R2 is the sign-off run of this step (see the READ
      - low
      - bench loops runs the gate-bias loop in the calibration state; the cell alone covers en high
      - row pm_aux; pending key mixer_bias_loop_en_high
+   * - F14
+     - Magic writes every finger as a device of its own, so a transient of the extraction ran about
+       four times slower than one of the merged netlist and read more gate capacitance than the kit's
+       ng device (design notes C32)
+     - medium
+     - layout/lo_mixer_merge.py merges parallel fingers and keeps every wiring capacitor; signoff
+       matches the merged netlist against the schematic before the benches simulate it
+     - input cases merge_good, merge_garbled, merge_twice, merge_missing; lvs and pex of both
+       configurations
+   * - F15
+     - the whole modulator's nodesets named the core's nets by hierarchy, so on the flat extraction
+       the operating point fell back to a transient one (design notes P7)
+     - medium
+     - every guess inside the core in both spellings
+     - power and loops on the extraction at every corner (no stepping, no transient operating point)
+   * - F16
+     - the cal bench's noise deck took the transient's last point as its operating point, which was
+       not yet the DC point (vcm 0.27 V against 0.43 V; design notes K24)
+     - medium
+     - Newton from nodesets at the cal transient's final state; the noise reads up to 7 % higher
+     - row offset at every corner and seed (noise_mv_rms)

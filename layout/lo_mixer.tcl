@@ -154,66 +154,194 @@ set bias_map {en en vdd vdd vss vss vcm vcm ibias ibias vb vb}
 set mirror_row [row $mirror xmx_ $bias_map [expr {$switch_right + 6}] 0]
 set bias_row [row $bias xmx_ $bias_map [expr {$switch_right + 6}] 19]
 
-# LOGEN: PHASES
-# Each row is 9 um right of the one below, so that its LO route (Metal4 from the driver to its MIM's
-# column, then TopMetal1 down to the MIM) is as long as the others: 21 um more TopMetal1, 21 um less
-# Metal4 a row.
-set phase {
+# LOGEN PLACEMENT
+# Five levels 25 um apart, each an NMOS row, a channel of Metal4 tracks and a PMOS row above it: the
+# four phase gates on the right, the divider level in the middle. The devices have no rings of their
+# own and sit side by side; each row has its tap strip, each PMOS row one well. Every net of a level
+# runs on one track of its channel, so no wire leaves its block but the spines' nets.
+set level_y0 40.0
+set level_h 25.0
+set phase_x 79.2
+set cdev [dict create]
+
+# One device without a ring, centred in its slot of whole 1.2 um steps; returns the slot's right edge.
+# The escapes of an NMOS row sit on x = 0.6 + 1.2 i, those of a PMOS row on x = 1.2 i, so that drops
+# from the two rows never share an x in the channel between them.
+proc cmos {type inst wtot l nf x yc terminals} {
+    global placed dev cdev
+    set wf [expr {double($wtot) / $nf}]
+    set w [expr {0.81 + 0.51 * ($nf - 1) + ([string match *pmos $type] ? 0.62 : 0.0)}]
+    set m [expr {max(3, int(ceil(($w + 0.8) / 1.2 - 1e-9)))}]
+    set x0 [expr {$x + ($m * 1.2 - $w) / 2.0}]
+    set y0 [expr {$yc - ($wf + 0.74) / 2.0}]
+    dict set placed $inst [list $x0 $y0 $wtot $l $nf]
+    dict set dev $inst [list cmos $x0 $y0 $terminals]
+    # The generator names its cells by a weak hash of their parameters, and draws into the cell of that
+    # name if it exists: kn1 (1 um, one finger) and na2 (2 um, five fingers) met, so the width's text
+    # changes until the name is new or holds this very device.
+    foreach text [list $wf [format %g $wf] [format %.2f $wf] [format %.3f $wf]] {
+        set options [list w $text l $l nf $nf guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 100]
+        set p [dict merge [sg13g2::${type}_defaults] [dict create {*}$options]]
+        catch {set p [sg13g2::${type}_check $p]}
+        set name ${type}_[magic::get_gencell_hash [dict remove $p gencell]]
+        if {[cellname list exists $name] eq "0"} {
+            break
+        }
+        set old [cellname list property $name parameters]
+        if {[dict get $old w] == $wf && [dict get $old nf] == $nf && [dict get $old l] == $l
+                && [dict get $old guard] == 0} {
+            break
+        }
+        set name ""
+    }
+    if {$name eq ""} {
+        error "$inst: no free cell name"
+    }
+    box position $x0 $y0
+    magic::gencell sg13g2::$type $inst {*}$options
+    select cell $inst
+    set points {}
+    for {set j 0} {$j < $m} {incr j} {
+        lappend points [expr {$x + 0.6 + 1.2 * $j}]
+    }
+    dict set cdev $inst $points
+    return [expr {$x + $m * 1.2}]
+}
+# A row of such devices from {type name w l nf terminals}, after a 1.2 um slot for the tap strip's
+# drop; nets named in map are global, the others get the prefix. Returns {instances right}.
+proc crow {devices prefix map x yc} {
+    set insts {}
+    set x [expr {$x + 1.2}]
+    foreach d $devices {
+        lassign $d type name w l nf terminals
+        set terminals [lmap n $terminals {expr {[dict exists $map $n] ? [dict get $map $n] : "$prefix$n"}}]
+        set x [cmos $type $prefix$name $w $l $nf $x $yc $terminals]
+        lappend insts $prefix$name
+    }
+    return [list $insts $x]
+}
+
+set latch_n {
+    {sg13_lv_nmos rst 4 0.13 2 {m rst vss vss}} {sg13_lv_nmos mc1 12 0.13 6 {t1 ck vss vss}}
+    {sg13_lv_nmos md 12 0.13 6 {mb d t1 vss}} {sg13_lv_nmos kn2 2 0.13 1 {mb m vss vss}}
+    {sg13_lv_nmos kn1 2 0.13 1 {m mb vss vss}} {sg13_lv_nmos mdb 12 0.13 6 {m db t2 vss}}
+    {sg13_lv_nmos mc2 12 0.13 6 {t2 ck vss vss}} {sg13_lv_nmos bqn 10 0.13 5 {q mb vss vss}}
+    {sg13_lv_nmos bbn 10 0.13 5 {qb m vss vss}}
+}
+set latch_p {
+    {sg13_lv_pmos pc1 18 0.13 9 {u1 ckb vdd vdd}} {sg13_lv_pmos pd 18 0.13 9 {mb d u1 vdd}}
+    {sg13_lv_pmos kp2 6 0.13 3 {mb m vdd vdd}} {sg13_lv_pmos kp1 6 0.13 3 {m mb vdd vdd}}
+    {sg13_lv_pmos pdb 18 0.13 9 {m db u2 vdd}} {sg13_lv_pmos pc2 18 0.13 9 {u2 ckb vdd vdd}}
+    {sg13_lv_pmos bqp 18 0.13 9 {q mb vdd vdd}} {sg13_lv_pmos bbp 18 0.13 9 {qb m vdd vdd}}
+}
+set phase_n {
     {sg13_lv_nmos na2 10 0.13 5 {n1 sel vss vss}} {sg13_lv_nmos na1 10 0.13 5 {x ck n1 vss}}
-    {sg13_lv_pmos pa1 8 0.13 4 {x ck vdd vdd}} {sg13_lv_pmos pa2 1 0.13 1 {x sel vdd vdd}}
-    {sg13_lv_nmos yn 10 0.13 5 {y x vss vss}} {sg13_lv_pmos yp 20 0.13 10 {y x vdd vdd}}
-    {sg13_lv_nmos d1n 12 0.13 6 {yb y vss vss}} {sg13_lv_pmos d1p 4 0.13 2 {yb y vdd vdd}}
-    {rppd dr 1 1.3 1 {yb yr vss}} {mim dc 3.65 3.65 0.5 {yr vss}}
-    {sg13_lv_nmos d2n 16 0.13 8 {yd yr vss vss}} {sg13_lv_pmos d2p 12 0.13 6 {yd yr vdd vdd}}
-    {sg13_lv_nmos fa 36 0.13 18 {zn yd n2 vss}} {sg13_lv_nmos fb 36 0.13 18 {n2 y vss vss}}
-    {sg13_lv_pmos fc 2 0.13 1 {zn yd vdd vdd}} {sg13_lv_pmos fd 28 0.13 14 {zn y vdd vdd}}
-    {sg13_lv_nmos i3n 24 0.13 12 {lo zn vss vss}} {sg13_lv_pmos i3p 32 0.13 16 {lo zn vdd vdd}}
+    {sg13_lv_nmos yn 10 0.13 5 {y x vss vss}} {sg13_lv_nmos d1n 12 0.13 6 {yb y vss vss}}
+    {sg13_lv_nmos d2n 16 0.13 8 {yd yr vss vss}} {sg13_lv_nmos fa 36 0.13 18 {zn yd n2 vss}}
+    {sg13_lv_nmos fb 36 0.13 18 {n2 y vss vss}} {sg13_lv_nmos i3n 24 0.13 12 {lo zn vss vss}}
+}
+set phase_p {
+    {sg13_lv_pmos pa2 1 0.13 1 {x sel vdd vdd}} {sg13_lv_pmos pa1 8 0.13 4 {x ck vdd vdd}}
+    {sg13_lv_pmos yp 20 0.13 10 {y x vdd vdd}} {sg13_lv_pmos d1p 4 0.13 2 {yb y vdd vdd}}
+    {sg13_lv_pmos d2p 12 0.13 6 {yd yr vdd vdd}} {sg13_lv_pmos fc 2 0.13 1 {zn yd vdd vdd}}
+    {sg13_lv_pmos fd 28 0.13 14 {zn y vdd vdd}} {sg13_lv_pmos i3p 32 0.13 16 {lo zn vdd vdd}}
+}
+set latch_clock_n {
+    {sg13_lv_nmos bp1b 12 0.13 6 {n1p en vss vss}} {sg13_lv_nmos bp1a 12 0.13 6 {ckpb clkp n1p vss}}
+    {sg13_lv_nmos bp2n 10 0.13 5 {ckp ckpb vss vss}} {sg13_lv_nmos bn2n 10 0.13 5 {ckn cknb vss vss}}
+    {sg13_lv_nmos bn1a 12 0.13 6 {cknb clkn n1n vss}} {sg13_lv_nmos bn1b 12 0.13 6 {n1n en vss vss}}
+}
+set latch_clock_p {
+    {sg13_lv_pmos bp1d 1 0.13 1 {ckpb en vdd vdd}} {sg13_lv_pmos bp1c 12 0.13 6 {ckpb clkp vdd vdd}}
+    {sg13_lv_pmos bp2p 18 0.13 9 {ckp ckpb vdd vdd}} {sg13_lv_pmos bn2p 18 0.13 9 {ckn cknb vdd vdd}}
+    {sg13_lv_pmos bn1c 12 0.13 6 {cknb clkn vdd vdd}} {sg13_lv_pmos bn1d 1 0.13 1 {cknb en vdd vdd}}
+}
+set phase_clock_n {
+    {sg13_lv_nmos sp1b 8 0.13 4 {m1p en vss vss}} {sg13_lv_nmos sp1a 8 0.13 4 {ckpsb clkp m1p vss}}
+    {sg13_lv_nmos sp2n 8 0.13 4 {ckps ckpsb vss vss}} {sg13_lv_nmos sn2n 8 0.13 4 {ckns cknsb vss vss}}
+    {sg13_lv_nmos sn1a 8 0.13 4 {cknsb clkn m1n vss}} {sg13_lv_nmos sn1b 8 0.13 4 {m1n en vss vss}}
+}
+set phase_clock_p {
+    {sg13_lv_pmos sp1d 1 0.13 1 {ckpsb en vdd vdd}} {sg13_lv_pmos sp1c 6 0.13 3 {ckpsb clkp vdd vdd}}
+    {sg13_lv_pmos sp2p 16 0.13 8 {ckps ckpsb vdd vdd}} {sg13_lv_pmos sn2p 16 0.13 8 {ckns cknsb vdd vdd}}
+    {sg13_lv_pmos sn1c 6 0.13 3 {cknsb clkn vdd vdd}} {sg13_lv_pmos sn1d 1 0.13 1 {cknsb en vdd vdd}}
 }
 set logen_map {vdd vdd vss vss en en enb enb ckp ckp ckpb ckpb ckn ckn cknb cknb ckps ckps ckns ckns
     clkp clkp clkn clkn a a ab ab b b bb bb}
-set phase_y {55 76 97 118}
-foreach k {0 1 2 3} ck {ckps ckns ckps ckns} sel {bb a b ab} {
-    set map [dict merge $logen_map [dict create ck $ck sel $sel lo lo$k]]
-    set phase_row($k) [row $phase xlo_xp${k}_ $map [expr {1.0 + 9.0 * $k}] [lindex $phase_y $k]]
+
+# Level geometry, from the level's base: tap strip, NMOS row, channel, PMOS row, tap strip and well.
+proc level_y {k} {
+    global level_y0 level_h
+    set yb [expr {$level_y0 + $level_h * $k}]
+    set top [expr {$yb + $level_h - 6.7}]
+    return [dict create base $yb nmos [expr {$yb + 2.27}] bottom [expr {$yb + 4.3}] top $top \
+        pmos [expr {$top + 2.67}] ntap [expr {$top + 5.14}] well [expr {$top + 5.84}]]
 }
 
-# LOGEN: DIVIDER AND CLOCKS
-# The reset devices lead both latch rows, with the en inverter beside the first, to keep enb short:
-# routed through the clock row, its 85 fF let the reset release 0.5 ns after the clocks started and
-# the divider locked with all four outputs high (extracted core, typ).
-set latch {
-    {sg13_lv_nmos rst 2 0.13 1 {m rst vss vss}}
-    {sg13_lv_nmos md 6 0.13 3 {mb d t1 vss}} {sg13_lv_nmos mc1 6 0.13 3 {t1 ck vss vss}}
-    {sg13_lv_pmos pd 8 0.13 4 {mb d u1 vdd}} {sg13_lv_pmos pc1 8 0.13 4 {u1 ckb vdd vdd}}
-    {sg13_lv_nmos mdb 6 0.13 3 {m db t2 vss}} {sg13_lv_nmos mc2 6 0.13 3 {t2 ck vss vss}}
-    {sg13_lv_pmos pdb 8 0.13 4 {m db u2 vdd}} {sg13_lv_pmos pc2 8 0.13 4 {u2 ckb vdd vdd}}
-    {sg13_lv_pmos kp1 3 0.13 1 {m mb vdd vdd}} {sg13_lv_nmos kn1 1 0.13 1 {m mb vss vss}}
-    {sg13_lv_pmos kp2 3 0.13 1 {mb m vdd vdd}} {sg13_lv_nmos kn2 1 0.13 1 {mb m vss vss}}
-    {sg13_lv_nmos bqn 4 0.13 2 {q mb vss vss}} {sg13_lv_pmos bqp 8 0.13 4 {q mb vdd vdd}}
-    {sg13_lv_nmos bbn 4 0.13 2 {qb m vss vss}} {sg13_lv_pmos bbp 8 0.13 4 {qb m vdd vdd}}
+# A block is an NMOS row and a PMOS row from one x, both after their tap slots; returns the x where
+# the next block may start.
+proc block {k prefix map nrow prow x} {
+    global level_rows
+    set ly [level_y $k]
+    lassign [crow $nrow $prefix $map $x [dict get $ly nmos]] ninsts nright
+    lassign [crow $prow $prefix $map [expr {$x - 0.6}] [dict get $ly pmos]] pinsts pright
+    lappend level_rows($k) [list n $x $nright $ninsts] [list p [expr {$x - 0.6}] $pright $pinsts]
+    return [expr {1.2 * ceil(max($nright, $pright + 0.6) / 1.2 - 1e-9)}]
 }
-set latch_y {139 162}
-set map [dict merge $logen_map {ck ckp ckb ckpb d bb db b rst enb q a qb ab}]
-set enable {{sg13_lv_nmos enn 0.5 0.13 1 {enb en vss vss}} {sg13_lv_pmos enp 1 0.13 1 {enb en vdd vdd}}}
-set latch_row(a) [row [concat $enable $latch] xlo_xla_ $map 1 [lindex $latch_y 0]]
-set map [dict merge $logen_map {ck ckn ckb cknb d a db ab rst enb q b qb bb}]
-set latch_row(b) [row $latch xlo_xlb_ $map 1 [lindex $latch_y 1]]
-set clocks {
-    {sg13_lv_nmos bp1a 6 0.13 3 {ckpb clkp n1p vss}} {sg13_lv_nmos bp1b 6 0.13 3 {n1p en vss vss}}
-    {sg13_lv_pmos bp1c 6 0.13 3 {ckpb clkp vdd vdd}} {sg13_lv_pmos bp1d 1 0.13 1 {ckpb en vdd vdd}}
-    {sg13_lv_nmos bp2n 4 0.13 2 {ckp ckpb vss vss}} {sg13_lv_pmos bp2p 8 0.13 4 {ckp ckpb vdd vdd}}
-    {sg13_lv_nmos bn1a 6 0.13 3 {cknb clkn n1n vss}} {sg13_lv_nmos bn1b 6 0.13 3 {n1n en vss vss}}
-    {sg13_lv_pmos bn1c 6 0.13 3 {cknb clkn vdd vdd}} {sg13_lv_pmos bn1d 1 0.13 1 {cknb en vdd vdd}}
-    {sg13_lv_nmos bn2n 4 0.13 2 {ckn cknb vss vss}} {sg13_lv_pmos bn2p 8 0.13 4 {ckn cknb vdd vdd}}
-    {sg13_lv_nmos sp1a 8 0.13 4 {ckpsb clkp m1p vss}} {sg13_lv_nmos sp1b 8 0.13 4 {m1p en vss vss}}
-    {sg13_lv_pmos sp1c 6 0.13 3 {ckpsb clkp vdd vdd}} {sg13_lv_pmos sp1d 1 0.13 1 {ckpsb en vdd vdd}}
-    {sg13_lv_nmos sp2n 8 0.13 4 {ckps ckpsb vss vss}} {sg13_lv_pmos sp2p 16 0.13 8 {ckps ckpsb vdd vdd}}
-    {sg13_lv_nmos sn1a 8 0.13 4 {cknsb clkn m1n vss}} {sg13_lv_nmos sn1b 8 0.13 4 {m1n en vss vss}}
-    {sg13_lv_pmos sn1c 6 0.13 3 {cknsb clkn vdd vdd}} {sg13_lv_pmos sn1d 1 0.13 1 {cknsb en vdd vdd}}
-    {sg13_lv_nmos sn2n 8 0.13 4 {ckns cknsb vss vss}} {sg13_lv_pmos sn2p 16 0.13 8 {ckns cknsb vdd vdd}}
+proc block_width {nrow prow} {
+    set widths {}
+    foreach devices [list $nrow $prow] {
+        set x 1.2
+        foreach d $devices {
+            lassign $d type name w l nf
+            set w [expr {0.81 + 0.51 * ($nf - 1) + ([string match *pmos $type] ? 0.62 : 0.0)}]
+            set x [expr {$x + 1.2 * max(3, int(ceil(($w + 0.8) / 1.2 - 1e-9)))}]
+        }
+        lappend widths $x
+    }
+    return [expr {1.2 * ceil(max([lindex $widths 0], [lindex $widths 1] - 0.6) / 1.2 - 1e-9)}]
 }
-set clock_y 185
-set clock_row [row $clocks xlo_x $logen_map 1 $clock_y]
+
+# The divider level, between the phase gates of lo1 and lo2: the latch clocks of A, latch A, latch B
+# mirrored, the latch clocks of B, so that each latch's outputs face the other latch and the spines
+# down to the phase gates, and every clock and internal node of the divider stays in one channel.
+set latch_a [dict merge $logen_map {ck ckp ckb ckpb d bb db b rst enb q a qb ab}]
+set latch_b [dict merge $logen_map {ck ckn ckb cknb d a db ab rst enb q b qb bb}]
+set latch_a_n [concat [lrange $latch_n 1 end] [list [lindex $latch_n 0]] \
+    {{sg13_lv_nmos enn 0.5 0.13 1 {enb en vss vss}}}]
+set latch_a_p [concat $latch_p {{sg13_lv_pmos enp 1 0.13 1 {enb en vdd vdd}}}]
+set latch_b_n [concat [list [lindex $latch_n 0]] [lreverse [lrange $latch_n 1 end]]]
+set latch_b_p [lreverse $latch_p]
+set divider_level 2
+set boundary 76.8
+set x [expr {$boundary - [block_width $latch_a_n $latch_a_p] \
+    - [block_width [lrange $latch_clock_n 0 2] [lrange $latch_clock_p 0 2]]}]
+set x [block $divider_level xlo_x $logen_map [lrange $latch_clock_n 0 2] [lrange $latch_clock_p 0 2] $x]
+set x [block $divider_level xlo_xla_ $latch_a $latch_a_n $latch_a_p $x]
+set x [block $divider_level xlo_xlb_ $latch_b $latch_b_n $latch_b_p $x]
+block $divider_level xlo_x $logen_map [lrange $latch_clock_n 3 5] [lrange $latch_clock_p 3 5] $x
+
+# Phase clocks beside lo1's phase gate, ending at the spines.
+block 1 xlo_x $logen_map $phase_clock_n $phase_clock_p [expr {$boundary - [block_width $phase_clock_n $phase_clock_p]}]
+
+# Phase gates: lo0 = clkp.Bb, lo1 = clkn.A, lo2 = clkp.B, lo3 = clkn.Ab. The start-delay resistor ends
+# the NMOS row past the PMOS row's end, so that its drops (off the escape grid) meet no PMOS drop; its
+# MIM sits past the PMOS row, above the channel.
+set phase_level {0 1 3 4}
+foreach k {0 1 2 3} ck {ckps ckns ckps ckns} sel {bb a b ab} {
+    set map [dict merge $logen_map [dict create ck $ck sel $sel lo lo$k]]
+    set p xlo_xp${k}_
+    set level [lindex $phase_level $k]
+    set ly [level_y $level]
+    lassign [crow $phase_n $p $map $phase_x [dict get $ly nmos]] ninsts nright
+    lassign [crow $phase_p $p $map [expr {$phase_x - 0.6}] [dict get $ly pmos]] pinsts pright
+    set xr [expr {max($nright, $pright) + 1.2}]
+    res rppd ${p}dr 1 1.1 $xr [expr {[dict get $ly base] + 0.9}] [list ${p}yb ${p}yr vss]
+    lappend ninsts ${p}dr
+    mim ${p}dc 3.65 3.65 [expr {$xr + 5.0}] [expr {[dict get $ly top] + 1.0}] [list ${p}yr vss]
+    lappend pinsts ${p}dc
+    lappend level_rows($level) [list n $phase_x $nright $ninsts] [list p [expr {$phase_x - 0.6}] $pright $pinsts]
+}
 
 # DEVICE GEOMETRY
 # Read back from each generated cell: its FIXED_BBOX, rectangles by layer and label positions, in um
@@ -225,7 +353,18 @@ proc geometry {inst} {
     set text [read $f]
     close $f
     set s [expr {[regexp {magscale 1 2} $text] ? 0.005 : 0.01}]
-    regexp {string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text all bx1 by1 bx2 by2
+    # a device without a ring has no FIXED_BBOX: its paint's bounding box is the one placed
+    if {![regexp {string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text all bx1 by1 bx2 by2]} {
+        lassign {1e9 1e9 -1e9 -1e9} bx1 by1 bx2 by2
+        set skip 1
+        foreach line [split $text \n] {
+            if {[regexp {^<< (\S+) >>} $line all layer]} {
+                set skip [expr {$layer eq "checkpaint"}]
+            } elseif {!$skip && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line all x1 y1 x2 y2]} {
+                lassign [list [expr {min($bx1, $x1)}] [expr {min($by1, $y1)}] [expr {max($bx2, $x2)}] [expr {max($by2, $y2)}]] bx1 by1 bx2 by2
+            }
+        }
+    }
     lassign [dict get $dev $inst] kind x y
     set g [dict create dx [expr {$x - $bx1 * $s}] dy [expr {$y - $by1 * $s}] \
         left $x right [expr {$x + ($bx2 - $bx1) * $s}] bottom $y top [expr {$y + ($by2 - $by1) * $s}]]
@@ -423,14 +562,11 @@ proc tracks {name {spines 1}} {
 }
 
 # SPINES
-# vdd and vss 8 um wide for logen's 8 mA (typ, 10 mA at the fast corners), the others 0.6 um on a
-# 3 um pitch: at 1.2 um the complementary spines (a and ab, b and bb) coupled 30 fF over their length
-# and the divider locked with both outputs high.
+# Metal5 columns left of the core: vdd and vss 8 um wide for logen's 8 mA (typ, 10 mA at the fast
+# corners), the others 0.6 um. Logen's own spines are placed with its routes.
 set spine [dict create vss {-6.0 8.0} vdd {-15.5 8.0}]
-set x -21.0
-foreach net {en enb clkp clkn ckp ckpb ckn cknb ckps ckns a ab b bb vb} {
+foreach {net x} {en -21.0 clkp -27.0 clkn -30.0 vb -63.0} {
     dict set spine $net [list $x 0.6]
-    set x [expr {$x - 3.0}]
 }
 
 # SWITCH WIRING
@@ -571,10 +707,229 @@ tracks bias
 tracks upper 0
 
 # LOGEN ROUTES
-# One channel above each row. Each LO phase leaves its driver on its own track and reaches the top
-# plate of its coupling MIM on a TopMetal1 strap. The straps sit at one offset from the MIMs' centres,
-# the first in 0.5 um steps that keeps every start-delay MIM (and its TopMetal1) 1.64 um clear of the
-# straps passing its row.
+# A compact device's escapes: Metal2 bars over its gate contacts, its drains and its sources, each
+# bar reaching its own point of the slot's grid, where a via lands the drop onto Metal3. One finger:
+# drain to the left point, source to the right one, gate in the middle.
+proc cmos_escapes {inst} {
+    global dev cdev
+    lassign [lindex [dict get $dev $inst] 3] d g s
+    set grid [dict get $cdev $inst]
+    set q [geometry $inst]
+    dict with q {}
+    set yc $dy
+    set contacts [expr {[dict exists $q ndiffc] ? [dict get $q ndiffc] : [dict get $q pdiffc]}]
+    set cols [lsort -real -unique [lmap r $contacts {expr {round(100 * ($dx + ([lindex $r 0] + [lindex $r 2]) / 2.0)) / 100.0}}]]
+    set gx1 1e9
+    set gx2 -1e9
+    foreach r $polycont {
+        if {[lindex $r 1] > 0} {
+            set yg [expr {$dy + ([lindex $r 1] + [lindex $r 3]) / 2.0}]
+            set gx1 [expr {min($gx1, $dx + [lindex $r 0])}]
+            set gx2 [expr {max($gx2, $dx + [lindex $r 2])}]
+        } elseif {[llength $cols] == 2} {
+            # a lone finger's lower gate via gets a Metal2 pad of minimum area
+            set xv [expr {$dx + ([lindex $r 0] + [lindex $r 2]) / 2.0}]
+            set yv [expr {$dy + ([lindex $r 1] + [lindex $r 3]) / 2.0}]
+            rect metal2 [expr {$xv - 0.36}] [expr {$yv - 0.1}] [expr {$xv + 0.36}] [expr {$yv + 0.1}]
+        }
+    }
+    set n [llength $grid]
+    if {[llength $cols] == 2} {
+        lassign [list [lindex $grid 0] [lindex $grid [expr {$n / 2}]] [lindex $grid end]] xd xg xs
+    } else {
+        lassign [list [lindex $grid 0] [lindex $grid 1] [lindex $grid 2]] xd xg xs
+    }
+    set points {}
+
+    # gate
+    rect metal2 [expr {min($gx1 - 0.2, $xg - 0.36)}] [expr {$yg - 0.15}] [expr {max($gx2 + 0.2, $xg + 0.36)}] [expr {$yg + 0.15}]
+    cut via2 $xg $yg
+    lappend points $g $xg $yg
+
+    # drain and source
+    set half [expr {([lindex $contacts 0 3] - [lindex $contacts 0 1]) / 2.0}]
+    if {[llength $cols] == 2} {
+        lassign $cols c0 c1
+        if {$half < 0.3} {
+            lassign {0.12 0.08 0.1 0.1 0.125} vout vin vh bh bend
+        } else {
+            lassign {0.11 0.11 0.13 0.15 0.11} vout vin vh bh bend
+        }
+        rect via1 [expr {$c0 - $vout}] [expr {$yc - $vh}] [expr {$c0 + $vin}] [expr {$yc + $vh}]
+        rect metal2 [expr {$xd - 0.15}] [expr {$yc - $bh}] [expr {$c0 + $bend}] [expr {$yc + $bh}]
+        cut via2 $xd $yc
+        rect via1 [expr {$c1 - $vin}] [expr {$yc - $vh}] [expr {$c1 + $vout}] [expr {$yc + $vh}]
+        rect metal2 [expr {$c1 - $bend}] [expr {$yc - $bh}] [expr {$xs + 0.15}] [expr {$yc + $bh}]
+        cut via2 $xs $yc
+        lappend points $d $xd $yc $s $xs $yc
+    } else {
+        set ydd [expr {$yc + 0.5}]
+        set yss [expr {$yc - 0.5}]
+        set k 0
+        foreach c $cols {
+            set yv [expr {$k % 2 == 0 ? $ydd : $yss}]
+            rect via1 [expr {$c - 0.11}] [expr {$yv - 0.15}] [expr {$c + 0.11}] [expr {$yv + 0.15}]
+            incr k
+        }
+        set even [lmap {c0 c1} $cols {set c0}]
+        set odd [lmap {c0 c1} $cols {set c1}]
+        set odd [lsearch -all -inline -not $odd {}]
+        rect metal2 [expr {min([lindex $even 0] - 0.16, $xd - 0.15)}] [expr {$ydd - 0.15}] \
+            [expr {max([lindex $even end] + 0.16, $xd + 0.15)}] [expr {$ydd + 0.15}]
+        rect metal2 [expr {min([lindex $odd 0] - 0.16, $xs - 0.15)}] [expr {$yss - 0.15}] \
+            [expr {max([lindex $odd end] + 0.16, $xs + 0.15)}] [expr {$yss + 0.15}]
+        cut via2 $xd $ydd
+        cut via2 $xs $yss
+        lappend points $d $xd $ydd $s $xs $yss
+    }
+    return $points
+}
+
+# Tap strips: a substrate strip under each NMOS row, an n-well strip over each PMOS row, each joined
+# to its supply track by a drop from the row's first slot.
+proc tap_strip {kind x1 x2 y} {
+    set diff [expr {$kind eq "n" ? "psubdiff" : "nsubdiff"}]
+    rect $diff $x1 $y $x2 [expr {$y + 0.3}]
+    rect ${diff}cont [expr {$x1 + 0.07}] [expr {$y + 0.07}] [expr {$x2 - 0.07}] [expr {$y + 0.23}]
+    rect metal1 $x1 $y $x2 [expr {$y + 0.3}]
+    cut {via1 via2} [expr {$x1 + 0.6}] [expr {$y + 0.15}]
+    return [list [expr {$kind eq "n" ? "vss" : "vdd"}] [expr {$x1 + 0.6}] [expr {$y + 0.15}]]
+}
+
+# A level's channel: vss at the bottom and vdd at the top, 1.2 um wide; the LO phase on the first
+# signal track, at one height in every level; each other net on the free 0.3 um track (0.9 um pitch)
+# nearest the median height of its escapes, most escapes first, nets sharing a track at least 1 um
+# apart. A net with a spine runs its track out to it.
+proc route_level {k lo xc stub} {
+    global level_rows spine spans
+    set ly [level_y $k]
+    set bottom [dict get $ly bottom]
+    set top [dict get $ly top]
+    set points {}
+    set plates {}
+    foreach r $level_rows($k) {
+        lassign $r kind x1 x2 insts
+        if {$kind eq "n"} {
+            lappend points {*}[tap_strip n $x1 $x2 [dict get $ly base]]
+        } else {
+            lappend points {*}[tap_strip p $x1 $x2 [dict get $ly ntap]]
+            rect nwell [expr {$x1 - 0.6}] [expr {[dict get $ly pmos] - 2.3}] [expr {$x2 + 0.6}] [dict get $ly well]
+        }
+        foreach inst $insts {
+            set type [lindex [dict get $::dev $inst] 0]
+            lappend points {*}[${type}_escapes $inst]
+            if {$type eq "mim"} {
+                set q [geometry $inst]
+                lappend plates [lindex [dict get $::dev $inst] 3 0] \
+                    [expr {([dict get $q left] + [dict get $q right]) / 2.0}] \
+                    [expr {([dict get $q bottom] + [dict get $q top]) / 2.0}]
+            }
+        }
+    }
+
+    # reaches of each net
+    set xs [dict create]
+    foreach {net x y} [concat $points $plates] {
+        dict lappend xs $net $x
+    }
+    if {$lo ne ""} {
+        dict lappend xs $lo $xc
+    }
+    set span [dict create]
+    dict for {net list} $xs {
+        if {[dict exists $spine $net]} {
+            lassign [dict get $spine $net] sx sw
+            lappend list [expr {$sx - $sw / 2.0 + 0.15}] [expr {$sx + $sw / 2.0 - 0.15}]
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$list] - 0.15}]
+        dict set span $net [list $x1 [expr {max([tcl::mathfunc::max {*}$list] + 0.15, $x1 + 1.0)}]]
+    }
+
+    # tracks
+    set first [expr {$bottom + 1.2 + 0.75}]
+    set slots [expr {int(floor(($top - $bottom - 2.4 - 1.5) / 0.9)) + 1}]
+    set used [dict create]
+    set track [dict create vss [list [expr {$bottom + 0.6}] 1.2] vdd [list [expr {$top - 0.6}] 1.2]]
+    if {$lo ne ""} {
+        dict set used 0 [list [dict get $span $lo]]
+        dict set track $lo [list $first 0.3]
+    }
+    set ys [dict create]
+    foreach {net x y} [concat $points $plates] {
+        dict lappend ys $net $y
+    }
+    set order [lsort -integer -decreasing -index 1 [lmap net [dict keys $span] {list $net [llength [dict get $ys $net]]}]]
+    foreach item $order {
+        set net [lindex $item 0]
+        if {[dict exists $track $net]} {
+            continue
+        }
+        lassign [dict get $span $net] x1 x2
+        set list [lsort -real [dict get $ys $net]]
+        set ideal [expr {([lindex $list [expr {([llength $list] - 1) / 2}]] + [lindex $list [expr {[llength $list] / 2}]]) / 2.0}]
+        set best ""
+        for {set i 0} {$i < $slots} {incr i} {
+            set free 1
+            if {[dict exists $used $i]} {
+                foreach u [dict get $used $i] {
+                    if {$x1 < [lindex $u 1] + 1.0 && $x2 > [lindex $u 0] - 1.0} {
+                        set free 0
+                    }
+                }
+            }
+            set d [expr {abs($first + 0.9 * $i - $ideal)}]
+            if {$free && ($best eq "" || $d < $dbest)} {
+                lassign [list $i $d] best dbest
+            }
+        }
+        if {$best eq ""} {
+            error "level $k: no track left for $net"
+        }
+        dict lappend used $best [list $x1 $x2]
+        dict set track $net [list [expr {$first + 0.9 * $best}] 0.3]
+    }
+
+    # drops
+    foreach {net x y} $points {
+        lassign [dict get $track $net] yt
+        rect metal3 [expr {$x - 0.15}] [expr {min($y, $yt) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $yt) + 0.15}]
+        cut via3 $x $yt
+    }
+    foreach {net x y} $plates {
+        lassign [dict get $track $net] yt
+        rect metal6 [expr {$x - 0.9}] [expr {min($y, $yt) - 0.9}] [expr {$x + 0.9}] [expr {max($y, $yt) + 0.9}]
+        rect via5 [expr {$x - 0.45}] [expr {$yt - 0.45}] [expr {$x + 0.45}] [expr {$yt + 0.45}]
+        cut via4 $x $yt
+    }
+    dict for {net t} $track {
+        lassign $t yt w
+        lassign [dict get $span $net] x1 x2
+        set y1 [expr {$yt - $w / 2.0}]
+        set y2 [expr {$yt + $w / 2.0}]
+        rect metal4 $x1 $y1 $x2 $y2
+        if {[dict exists $spine $net]} {
+            lassign [dict get $spine $net] sx sw
+            dict lappend spans $net $y1 $y2
+            vias via4 [expr {$sx - $sw / 2.0}] $y1 [expr {$sx + $sw / 2.0}] $y2
+        }
+    }
+
+    # the LO strap
+    if {$lo eq ""} {
+        return
+    }
+    lassign [dict get $track $lo] yt
+    rect metal6 [expr {$xc - 1.0}] 20.1 [expr {$xc + 1.0}] [expr {$yt + 0.9 + $stub}]
+    rect via5 [expr {$xc - 0.45}] [expr {$yt - 0.45}] [expr {$xc + 0.45}] [expr {$yt + 0.45}]
+    cut via4 $xc $yt
+    lassign [dict get $span $lo] x1 x2
+    set metal4 [expr {$x2 - 0.15 - $xc}]
+    set top1 [expr {$yt - 20.1 + $stub}]
+    puts [format "%s route: Metal4 %.1f um, TopMetal1 %.1f um, %.1f um in all" $lo $metal4 $top1 [expr {$metal4 + $top1}]]
+}
+
+# The LO straps sit at one offset from the coupling MIMs' centres, the first in 0.5 um steps that
+# keeps every start-delay MIM (and its TopMetal1) 4.4 um clear of the straps passing its level.
 set strap ""
 foreach offset {0 0.5 -0.5 1 -1 1.5 -1.5 2 -2 2.5 -2.5 3 -3 3.5 -3.5 4 -4 4.5 -4.5 5 -5 5.5 -5.5 6 -6} {
     set clear 1
@@ -595,77 +950,33 @@ foreach offset {0 0.5 -0.5 1 -1 1.5 -1.5 2 -2 2.5 -2.5 3 -3 3.5 -3.5 4 -4 4.5 -4
 if {$strap eq ""} {
     error "no LO strap offset clears the start-delay MIMs"
 }
-foreach k {0 1 2 3} {
-    set p xlo_xp${k}_
-    set y0 [expr {[lindex $phase_y $k] + 6.0}]
-    set ck [expr {$k % 2 ? "ckns" : "ckps"}]
-    set sel [lindex {bb a b ab} $k]
-    channel p$k $y0 1 [list {vss 2.0} {vdd 2.0} "$ck 0.3" "$sel 0.3" "lo$k 0.3" "${p}x 0.3" "${p}n1 0.3" \
-        "${p}y 0.3" "${p}yb 0.3" "${p}yr 0.3" "${p}yd 0.3" "${p}zn 0.3" "${p}n2 0.3"]
-    drop p$k $phase_row($k)
-    set xc [expr {$pitch * $k + 16.0 + $width + 0.75 + $strap}]
-    lassign [dict get $chan p$k lo$k] yt
-    rect metal6 [expr {$xc - 1.0}] 20.1 [expr {$xc + 1.0}] [expr {$yt + 0.9}]
-    rect via5 [expr {$xc - 0.45}] [expr {$yt - 0.45}] [expr {$xc + 0.45}] [expr {$yt + 0.45}]
-    cut via4 $xc $yt
-    dict lappend reach p$k,lo$k $xc
-    tracks p$k
-    set metal4 [expr {[tcl::mathfunc::max {*}[dict get $reach p$k,lo$k]] - $xc}]
-    puts [format "lo%d route: Metal4 %.1f um, TopMetal1 %.1f um, %.1f um in all" $k $metal4 [expr {$yt - 20.1}] \
-        [expr {$metal4 + $yt - 20.1}]]
-}
-foreach half {a b} y [list [lindex $latch_y 0] [lindex $latch_y 1]] {
-    set p xlo_xl${half}_
-    set nets [expr {$half eq "a" ? {ckp ckpb bb b a ab} : {ckn cknb a ab b bb}}]
-    set list [list {vss 2.0} {vdd 2.0} {enb 0.3}]
-    if {$half eq "a"} {
-        lappend list {en 0.3}
-    }
-    foreach n $nets {
-        lappend list "$n 0.3"
-    }
-    foreach n {mb t1 u1 m t2 u2} {
-        lappend list "$p$n 0.3"
-    }
-    channel l$half [expr {$y + 6.0}] 1 $list
-    drop l$half $latch_row($half)
-    tracks l$half
-}
-set list [list {vss 2.0} {vdd 2.0}]
-foreach n {en clkp clkn ckpb ckp cknb ckn ckps ckns xlo_xn1p xlo_xn1n xlo_xckpsb xlo_xm1p xlo_xcknsb xlo_xm1n} {
-    lappend list "$n 0.3"
-}
-channel ck [expr {$clock_y + 6.0}] 1 $list
-drop ck $clock_row
-tracks ck
 
-# LOGEN GUARD RING
-# A substrate tap ring around the generator, on vss through the spine at its left side where no
-# Metal4 track crosses (within the rows).
-proc tap_ring {x1 y1 x2 y2} {
-    rect psubdiff $x1 $y1 $x2 [expr {$y1 + 0.3}]
-    rect psubdiff $x1 [expr {$y2 - 0.3}] $x2 $y2
-    rect psubdiff $x1 $y1 [expr {$x1 + 0.3}] $y2
-    rect psubdiff [expr {$x2 - 0.3}] $y1 $x2 $y2
-    rect psubdiffcont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y1 + 0.23}]
-    rect psubdiffcont [expr {$x1 + 0.07}] [expr {$y2 - 0.23}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    rect psubdiffcont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x1 + 0.23}] [expr {$y2 - 0.07}]
-    rect psubdiffcont [expr {$x2 - 0.23}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.3}] $x1 [expr {$y2 - 0.3}] $x2 $y2 \
-            $x1 $y1 [expr {$x1 + 0.3}] $y2 [expr {$x2 - 0.3}] $y1 $x2 $y2] {
-        rect metal1 $a $b $c $d
+# Spines of the nets shared between levels, 2.5 um apart from the divider's boundary leftwards and
+# clear of the LO straps' vias: the divider outputs and the phase clocks. They pass over the devices
+# of the levels between.
+set x [expr {$boundary + 3.7}]
+foreach net {ckns ckps ab b a bb} {
+    foreach j {0 1 2 3} {
+        set xc [expr {$pitch * $j + 16.0 + $width + 0.75 + $strap}]
+        if {abs($x - $xc) < 2.0} {
+            set x [expr {$xc - 2.0}]
+        }
     }
+    dict set spine $net [list $x 0.6]
+    set x [expr {$x - 2.5}]
 }
-set logen_right 0.0
-foreach inst [concat $phase_row(0) $phase_row(1) $phase_row(2) $phase_row(3) $latch_row(a) $latch_row(b) $clock_row] {
-    set logen_right [expr {max($logen_right, [dict get [geometry $inst] right])}]
-}
-set ring_top [expr {[lindex [dict get $chan ck xlo_xm1n] 0] + 1.5}]
-tap_ring -2.6 53.0 [expr {$logen_right + 3.0}] $ring_top
-foreach y [concat $phase_y $latch_y $clock_y] {
-    rect metal1 -2.9 [expr {$y + 0.5}] -2.3 [expr {$y + 3.5}]
-    vias {via1 via2 via3 via4} -2.9 [expr {$y + 0.5}] -2.3 [expr {$y + 3.5}]
-    dict lappend spans vss [expr {$y + 0.5}] [expr {$y + 3.5}]
+
+# The divider level lifts lo2 and lo3 by one more level, so lo0 and lo1 get as much TopMetal1 again
+# as a dead end above their tracks, which keeps the four routes equal.
+set lift [tcl::mathfunc::max {*}[lmap k $phase_level j {0 1 2 3} {expr {$level_h * $k - $pitch * $j}}]]
+foreach k {0 1 2 3 4} {
+    set j [lsearch $phase_level $k]
+    if {$j < 0} {
+        route_level $k "" 0 0
+    } else {
+        route_level $k lo$j [expr {$pitch * $j + 16.0 + $width + 0.75 + $strap}] \
+            [expr {$lift - ($level_h * $k - $pitch * $j)}]
+    }
 }
 
 # SPINE COLUMNS AND PORTS
@@ -686,16 +997,11 @@ foreach {net name} {vcm upper ibias bias} {
 # GATE PADS
 # A single 0.13 um finger's gate contact pad is under Metal1's minimum area (M1.d): widen both pads
 # sideways, clear of the source and drain strips and of the guard ring. Pins are read from each
-# generated cell's labels; the cell's FIXED_BBOX corner sits where it was placed.
+# generated cell's labels.
 proc pin {inst name} {
-    global placed out
-    lassign [dict get $placed $inst] x y
-    set f [open $out/[instance list celldef $inst].mag]
-    set text [read $f]
-    close $f
-    regexp {string FIXED_BBOX (-?\d+) (-?\d+)} $text all bx by
-    regexp "rlabel \\S+ (-?\\d+) (-?\\d+) \\S+ \\S+ \\S+ $name\n" $text all lx ly
-    return [list [expr {$x + ($lx - $bx) * 0.005}] [expr {$y + ($ly - $by) * 0.005}]]
+    set q [geometry $inst]
+    lassign [dict get $q label_$name] lx ly
+    return [list [expr {[dict get $q dx] + $lx}] [expr {[dict get $q dy] + $ly}]]
 }
 dict for {inst d} $placed {
     lassign $d x y wtot l nf

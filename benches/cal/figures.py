@@ -1,5 +1,6 @@
 import math
 import re
+import struct
 import sys
 
 # The dynamic latch's input-referred noise is not in .noise (it is a sampled, time-varying circuit).
@@ -43,6 +44,50 @@ def params(tran):
             raise Missing(f"{tran}: {name} = {found[name]:g} V is no common mode of the paths")
     return (f".param code_i={int(found['code_i'])} code_q={int(found['code_q'])} "
             f"cm_i={found['cm_i']:.6g} cm_q={found['cm_q']:.6g}")
+
+
+# bench nodes of the transient that the noise deck does not have
+TRAN_ONLY = {"clkc", "brk", "rst_n", "cal_start", "ti7r", "tq7r", "en", "cal_meas", "cal_done", "cal_err"}
+
+
+def nodesets(raw):
+    """.nodeset lines from the last point of an ngspice binary raw file: every node voltage but the
+    transient bench's own and the devices' internal nodes."""
+    try:
+        with open(raw, "rb") as file:
+            names, points, count = [], 0, 0
+            while True:
+                line = file.readline()
+                if not line:
+                    raise Missing(f"{raw} has no binary data")
+                line = line.decode(errors="replace")
+                if line.startswith("No. Variables:"):
+                    count = int(line.split(":")[1])
+                elif line.startswith("No. Points:"):
+                    points = int(line.split(":")[1])
+                elif line.startswith("Variables:"):
+                    names = [file.readline().decode(errors="replace").split()[1] for _ in range(count)]
+                elif line.startswith("Binary:"):
+                    break
+            if not names or points < 1:
+                raise Missing(f"{raw} holds no point")
+            file.seek((points - 1) * count * 8, 1)
+            last = file.read(count * 8)
+    except OSError as error:
+        raise Missing(f"cannot read {raw}: {error.strerror}")
+    except (ValueError, IndexError):
+        raise Missing(f"{raw} is not an ngspice raw file")
+    if len(last) != count * 8:
+        raise Missing(f"{raw} is cut short")
+    values = struct.unpack(f"<{count}d", last)
+    lines = []
+    for name, value in zip(names, values):
+        node = re.fullmatch(r"v\(([^()#]+)\)", name, re.IGNORECASE)
+        if node and node.group(1).lower() not in TRAN_ONLY and math.isfinite(value):
+            lines.append(f".nodeset v({node.group(1)})={value:.9g}")
+    if len(lines) < 100:
+        raise Missing(f"{raw} holds only {len(lines)} node voltages")
+    return lines
 
 
 def spectrum(path):
@@ -97,11 +142,13 @@ def main(args):
     try:
         if len(args) == 2 and args[0] == "--params":
             print(params(args[1]))
+        elif len(args) == 2 and args[0] == "--nodesets":
+            print("\n".join(nodesets(args[1])))
         elif len(args) == 2 and not args[0].startswith("-"):
             for name, value in figures(*args):
                 print(f"{name} = {value:.6g}")
         else:
-            raise Missing("usage: figures.py TRAN.log NOISE_FOLDER | --params TRAN.log")
+            raise Missing("usage: figures.py TRAN.log NOISE_FOLDER | --params TRAN.log | --nodesets STATE.raw")
     except Missing as error:
         print(f"cal: {error}", file=sys.stderr)
         return 1

@@ -70,18 +70,20 @@ vtq0 tq0 0 dc {vdd*bit(code_q, 0)}
 * NOISE
 * The paths' noise at the comparator's inputs, from 100 kHz (slower noise acts as offset over the 5 us
 * search) to 10 GHz. The bench sources hold the trim codes (code_i, code_q from the command) and the
-* comparator's pins. gmin and source stepping fail on this circuit (design notes K12), so the operating
-* point comes from ngspice's transient operating point, a 1.5 us run with the sources ramped over
-* 0.5 us as in the cal transient. No KLU, because it breaks .noise.
+* comparator's pins. gmin and source stepping fail on this circuit (design notes K12), so Newton's
+* first iteration starts from nodesets at the cal transient's final state (given by the command). Only
+* if that fails does the operating point come from ngspice's transient operating point, a 1.5 us run
+* with the sources ramped over 0.5 us, whose end is not yet the DC point. No KLU, because it breaks
+* .noise.
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
-optran 0 0 0 5n 1.5u 0.5u
+optran 1 0 0 5n 1.5u 0.5u
 noise v(cpip,cpin) iacip dec 20 1e5 1e10
 setplot previous
 wrdata path_i.txt onoise_spectrum
-optran 0 0 0 5n 1.5u 0.5u
+optran 1 0 0 5n 1.5u 0.5u
 noise v(cpqp,cpqn) iacqp dec 20 1e5 1e10
 setplot previous
 wrdata path_q.txt onoise_spectrum

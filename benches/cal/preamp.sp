@@ -26,6 +26,8 @@ xcmp ip in qp qn selq swap strobe out vdd 0 comparator
 * BALANCE, GAIN AND NOISE
 * The decisions are taken where the preamplifier's output crosses zero, so its gain and noise are taken
 * there and not at the final codes, where its own offset (a few mV) saturates it.
+* The sweep's 0.25 mV steps find the balance of 0.05 mV steps within 1 uV, because the output is linear
+* between the two points around its zero.
 .option method=gear reltol=1e-5
 .csparam vhigh={vdd} cmq={cm_q}
 .control
@@ -35,7 +37,7 @@ let vq = vhigh
 let cq = cmq
 
 * I PAIR
-dc vx -30m 30m 0.05m
+dc vx -30m 30m 0.25m
 let vo = v(xcmp.o2p) - v(xcmp.o2n)
 meas dc xbal when vo=0 cross=1
 let balance_mv = xbal*1e3
@@ -52,7 +54,7 @@ wrdata preamp_i.txt onoise_spectrum
 * Q PAIR
 alter vselq dc = $&vq
 alter vcm dc = $&cq
-dc vx -30m 30m 0.05m
+dc vx -30m 30m 0.25m
 let vo = v(xcmp.o2p) - v(xcmp.o2n)
 meas dc xbal when vo=0 cross=1
 let balance_mv = xbal*1e3

@@ -12,6 +12,10 @@
 .nodeset v(xdut.xcmp.x1b)=1.1 v(xdut.xcmp.x2)=0.00 v(xdut.xcmp.x2b)=1.1
 
 * LO GENERATOR AND MIXER, EN LOW
+* Each guess is given twice: by hierarchical name for the schematic, and by the flat name of the
+* extraction (xlo.a becomes xlo_a). ngspice ignores, with a warning, the spelling a netlist lacks.
+* Without these guesses the operating point falls back to a transient one at typ and at both slow
+* corners on the schematic, and at typ on the extraction.
 .nodeset v(xdut.xcore.lo0)=0.00 v(xdut.xcore.lo1)=0.00 v(xdut.xcore.lo2)=0.00 v(xdut.xcore.lo3)=0.00
 .nodeset v(xdut.xcore.xlo.a)=0.00 v(xdut.xcore.xlo.ab)=1.08 v(xdut.xcore.xlo.b)=0.00 v(xdut.xcore.xlo.bb)=1.08
 .nodeset v(xdut.xcore.xlo.ckn)=0.00 v(xdut.xcore.xlo.cknb)=1.08 v(xdut.xcore.xlo.ckns)=0.00
@@ -38,6 +42,31 @@
 .nodeset v(xdut.xcore.xmx.g2)=0.01 v(xdut.xcore.xmx.g3)=0.01 v(xdut.xcore.xmx.pg)=0.45
 .nodeset v(xdut.xcore.xmx.tail)=0.96 v(xdut.xcore.xmx.vb)=0.01 v(xdut.xcore.xmx.vfb)=0.44
 .nodeset v(xdut.xcore.xmx.vu)=0.14
+.nodeset v(xdut.xcore.xlo_a)=0.00 v(xdut.xcore.xlo_ab)=1.08 v(xdut.xcore.xlo_b)=0.00 v(xdut.xcore.xlo_bb)=1.08
+.nodeset v(xdut.xcore.xlo_ckn)=0.00 v(xdut.xcore.xlo_cknb)=1.08 v(xdut.xcore.xlo_ckns)=0.00
+.nodeset v(xdut.xcore.xlo_cknsb)=1.08 v(xdut.xcore.xlo_ckp)=0.00 v(xdut.xcore.xlo_ckpb)=1.08
+.nodeset v(xdut.xcore.xlo_ckps)=0.00 v(xdut.xcore.xlo_ckpsb)=1.08 v(xdut.xcore.xlo_enb)=1.08
+.nodeset v(xdut.xcore.xlo_m1n)=1.08 v(xdut.xcore.xlo_m1p)=0.00 v(xdut.xcore.xlo_n1n)=1.08
+.nodeset v(xdut.xcore.xlo_n1p)=0.00 v(xdut.xcore.xlo_xla_m)=0.00 v(xdut.xcore.xlo_xla_mb)=1.08
+.nodeset v(xdut.xcore.xlo_xla_t1)=1.08 v(xdut.xcore.xlo_xla_t2)=0.00 v(xdut.xcore.xlo_xla_u1)=1.08
+.nodeset v(xdut.xcore.xlo_xla_u2)=0.19 v(xdut.xcore.xlo_xlb_m)=0.00 v(xdut.xcore.xlo_xlb_mb)=1.08
+.nodeset v(xdut.xcore.xlo_xlb_t1)=0.00 v(xdut.xcore.xlo_xlb_t2)=0.00 v(xdut.xcore.xlo_xlb_u1)=1.08
+.nodeset v(xdut.xcore.xlo_xlb_u2)=1.08 v(xdut.xcore.xlo_xp0_n1)=0.00 v(xdut.xcore.xlo_xp0_n2)=0.00
+.nodeset v(xdut.xcore.xlo_xp0_x)=1.08 v(xdut.xcore.xlo_xp0_y)=0.00 v(xdut.xcore.xlo_xp0_yb)=1.08
+.nodeset v(xdut.xcore.xlo_xp0_yd)=0.00 v(xdut.xcore.xlo_xp0_yr)=1.08 v(xdut.xcore.xlo_xp0_zn)=1.08
+.nodeset v(xdut.xcore.xlo_xp1_n1)=0.00 v(xdut.xcore.xlo_xp1_n2)=0.00 v(xdut.xcore.xlo_xp1_x)=1.08
+.nodeset v(xdut.xcore.xlo_xp1_y)=0.00 v(xdut.xcore.xlo_xp1_yb)=1.08 v(xdut.xcore.xlo_xp1_yd)=0.00
+.nodeset v(xdut.xcore.xlo_xp1_yr)=1.08 v(xdut.xcore.xlo_xp1_zn)=1.08 v(xdut.xcore.xlo_xp2_n1)=0.00
+.nodeset v(xdut.xcore.xlo_xp2_n2)=0.00 v(xdut.xcore.xlo_xp2_x)=1.08 v(xdut.xcore.xlo_xp2_y)=0.00
+.nodeset v(xdut.xcore.xlo_xp2_yb)=1.08 v(xdut.xcore.xlo_xp2_yd)=0.00 v(xdut.xcore.xlo_xp2_yr)=1.08
+.nodeset v(xdut.xcore.xlo_xp2_zn)=1.08 v(xdut.xcore.xlo_xp3_n1)=0.00 v(xdut.xcore.xlo_xp3_n2)=0.00
+.nodeset v(xdut.xcore.xlo_xp3_x)=1.08 v(xdut.xcore.xlo_xp3_y)=0.00 v(xdut.xcore.xlo_xp3_yb)=1.08
+.nodeset v(xdut.xcore.xlo_xp3_yd)=0.00 v(xdut.xcore.xlo_xp3_yr)=1.08 v(xdut.xcore.xlo_xp3_zn)=1.08
+.nodeset v(xdut.xcore.xmx_bd)=0.43 v(xdut.xcore.xmx_bo)=0.36 v(xdut.xcore.xmx_cz)=0.14
+.nodeset v(xdut.xcore.xmx_enb)=1.1 v(xdut.xcore.xmx_g0)=0.01 v(xdut.xcore.xmx_g1)=0.01
+.nodeset v(xdut.xcore.xmx_g2)=0.01 v(xdut.xcore.xmx_g3)=0.01 v(xdut.xcore.xmx_pg)=0.45
+.nodeset v(xdut.xcore.xmx_tail)=0.96 v(xdut.xcore.xmx_vb)=0.01 v(xdut.xcore.xmx_vfb)=0.44
+.nodeset v(xdut.xcore.xmx_vu)=0.14
 
 * I TRIM DAC
 .nodeset v(xdut.xti.d0b)=1.1 v(xdut.xti.d1b)=1.1 v(xdut.xti.d2b)=1.1 v(xdut.xti.d3b)=1.1

@@ -44,6 +44,21 @@ from 300 ns, -57.5 from 400 ns (logen changed between these runs too). Fix: the 
 little because the steps are long before it. We have not shown that -57.5 dBc is fully settled; a short settle
 only makes the image look worse.
 
+**P7. The whole modulator's operating point fell back to a transient one on the extracted core.** Run: power at
+typ on the extraction, where ngspice printed that gmin and source stepping failed and "Transient op started".
+Cause: benches/lib/kalmod_nodeset.sp named the core's nets by hierarchy (xdut.xcore.xlo.a), and the
+extraction's nets are flat (xlo_a). The names that both netlists share (lo0-lo3) are not enough: with them alone
+the schematic also fell back at typ, slow_cold and slow_hot. Fix: every guess inside the core in both spellings.
+ngspice ignores the spelling that a netlist lacks with a warning a net (74 lines in power and loops). The
+operating point then converges with no stepping at all five corners on the schematic and at typ on the
+extraction.
+
+**P8. power takes 620-700 s of CPU a corner on a loaded machine, against the plan's 8 minutes.** Almost all of
+it is the 146 ns with the LO on, at about 7.7 ps a step. Tried and not kept: fits over a half or three quarters
+of the tone period (gain within 0.005 dB, but the image 4-15 dB off, because the output also holds C-IM3 and
+start-up leftovers at flo +/- 2 and 4 fbb at -55 to -70 dBc), and a clock without breakpoints (11 % less time,
+image moved by 3.3 dB). A shorter settle is not shown settled while the mixer's gate bias still slews. Open.
+
 ## Baseband path (first cut: opamp, tilpf, pole; benches pm, im3, cnr, swing7, startup, rsp)
 
 Figures in this section come from the helpers' design runs on 2026-12-19 (`signoff sim` of one bench at one corner with a scratch configuration, and scratch decks, kept under build/ and not committed) unless a run is named.
@@ -381,14 +396,84 @@ skew 99 ps, gate edges 253 ps, core 14.0 mW; `signoff run signoff/lo_mixer.toml`
 wiring is 80-86 fF on a/b, about 50 fF on m/mb, 87 fF on ckps/ckns and 53-54 fF on y/zn, against the 2-8 fF
 estimated, and the divider divides by about 3. Cause: one device a slot with 3.5 um gaps and channel tracks that
 span whole rows. Open: a compact latch and phase-gate layout (abutted devices, local Metal1 and Metal2), or logen
-sized for the drawn loads. The lo_mixer layout key therefore stays out of signoff/kalmod.toml, whose benches
-simulate the schematic.
+sized for the drawn loads. Answered by C33 to C36 below.
 
 **C31. Magic exits 0 when its Tcl script fails**, so make checks the log and the GDS itself.
 
-The layout: 78,387 um2 (347.0 x 225.9 um), DRC clean, LVS a match. The LO routes are 175.1 um each (Metal4 and
-TopMetal1 in complementary lengths) and extract at 35.8-38.9 fF; the gates g0-g3 at 41.4-41.6 fF, rfp/rfn at 66.1
-and 67.2 fF.
+The first layout was 78,387 um2 (347.0 x 225.9 um), DRC clean, LVS a match, with LO routes of 175.1 um each.
+C30 is answered by the second cut below.
+
+## LO generator and core (layout, second cut)
+
+Figures in this section come from design runs of 2026-12-20 (`signoff sim` on the extraction through a scratch
+configuration with lo_mixer's layout and extracted keys, and `make layout`, `make pex`) unless a run is named.
+
+**C32. The extraction simulated about five times slower than the schematic.** Magic writes every finger as a
+device of its own (1147 fingers in lo_mixer against 148 devices once merged) and gives one finger of a net all of
+that net's junction area (738 um2 on a dummy). Fix: layout/lo_mixer_merge.py merges parallel fingers (same model,
+gate, bulk, length and channel nets) into one device with the summed width, ng the finger count and each
+finger's areas and perimeters added on the nets they belong to, and copies every other line, so all wiring
+capacitance stays. `make extract` writes it, and both configurations simulate and match it (their extracted key).
+The same ssb deck at typ on the final layout took 728 s of CPU on Magic's netlist and 186 s on the merged one
+(design runs, machine shared). The two also read differently: 1.67 against 1.41 dB of loss and 12.95 against
+10.92 mW of core power. The kit's PSP model gives a finger written as a device of its own more gate and drain
+capacitance than the same finger inside an ng device: 16.8 against 13.6 fF of gate and 9.7 against 8.1 fF of
+drain capacitance at 1 GHz for the nine 2 um fingers of latch A's a buffer (a scratch deck of the two netlists'
+lines, same junction areas, same DC current). The generator draws these devices as multi-finger devices, and
+the schematic and the kit model them with ng, so the merged netlist is the one simulated; Magic's own reads
+0.26 dB more loss at typ.
+
+**C33. Compact logen layout (answer to C30).** The divider, phase gates and clocks are drawn without device
+rings, side by side in an NMOS row and a PMOS row per level, each row with its own tap strip and each PMOS row
+with one well. Every net of a level runs on one short Metal4 track in the channel between the rows. The divider
+is one level in the middle, with each latch's outputs facing the other latch and the spines to the phase gates.
+The extracted wiring is 35-37 fF on a/b (80-86 fF before), 30-34 fF on m/mb (about 50), 33-34 fF on ckps/ckns
+(87), 36-37 fF on y/zn (53-54) and 8 fF on enb (27). With the old device sizes the compact layout alone gave
+33-35 fF on a/b and 24-27 fF on m/mb, so part of today's wiring comes from the larger devices of C35.
+
+**C34. Generator cell names collided.** `magic::gencell` names a cell by a short hash of its parameters and draws
+into any cell that already has that name. kn1 (1 um, one finger) and na2 (2 um, five fingers) both became the
+same cell, so kn1's gate contacts landed inside na2's channel (Gat.a, Gat.f and Cnt.f on 16 instances). Fix: the
+script works out the name first and rewrites the width until the name is free or holds the same device.
+
+**C35. The compact layout alone left the divider too slow at the slow corners.** On the first compact extraction
+lo_margin read a 0.177 V high margin at typ and -0.125 V at slow_cold, where the divider divided by four. Later
+drawings locked with m = mb = 0 and all four outputs high (-0.67 V at slow_cold, -0.71 V at slow_hot), the state
+of C28, reached through half-written latches. Cause: 25-37 fF of drawn wire on m/mb and a/b and 20-34 fF on the
+latch clocks. Fix: the latch about twice as wide (12u/18u clocked inverters, 10u/18u buffers, 4u reset) and its
+clocks with it (12u NAND, 10u/18u inverter).
+
+**C36. The drawn y and zn narrowed the phase window at slow_cold.** With the divider mended the high margin at
+slow_cold was -0.034 V (a scratch deck with the latch scaled in the extracted netlist). Fix: the start-delay
+resistor at 1.1 um (0.34 kohm), which gives 0.042 V at slow_cold and a 1.6 ps gap at slow_hot on the
+extraction. A 0.9 um resistor made the slow_hot phases overlap (gap -0.3 ps).
+
+**C37. 4 um keepers locked the schematic at the slow corners.** With the wider latch and 4 um keepers the
+schematic's lo_margin read -0.57 V at slow_cold and -0.65 V at slow_hot. After the first clock latch B's outputs
+were both high for a while (its falling node was faster than its rising one) while latch A was transparent, so A
+read d = db = 1 and the ring locked. Fix: keepers of 6 um PMOS and 2 um NMOS (the 4 um reset still wins). The
+schematic then reads 0.138 V at slow_cold and 0.109 V at slow_hot, and the divider starts right for en rising at
+five points across one clock period at both slow corners, on the schematic and the extraction (scratch decks).
+
+**C38. A scratch copy of a signoff deck keeps the corner's supply twice.** signoff's decks set vdd in the header
+and again near the end, so a copy with only the header changed still ran at 1.2 V. Early scratch figures at the
+slow corners were thrown away for this; every figure above comes from `signoff sim`.
+
+The layout is 62,309 um2 (347.0 x 179.6 um), DRC clean, LVS a match. The LO routes are 138.9 um each: Metal4 97.8,
+67.8, 37.8 and 7.8 um and TopMetal1 41.1, 71.2, 101.2 and 131.2 um, the TopMetal1 with dead ends of 15, 20 and
+5 um above lo0, lo1 and lo3 to make up for the divider level between lo1 and lo2. They extract at 37.5-39.6 fF,
+the gates g0-g3 at 41.4-41.6 fF and rfp/rfn at 66.1 and 67.2 fF.
+
+| corner | lo_margin high margin, extraction (V) | gap (ps) | schematic (V) | ssb loss_db, extraction | image_dbc |
+|---|---|---|---|---|---|
+| typ | 0.171 | 5.9 | 0.174 | 1.42 | -60.8 |
+| slow_cold | 0.042 | 14.9 | 0.138 | 1.74 | -52.6 |
+| slow_hot | 0.063 | 1.6 | 0.109 | | |
+| fast_cold | 0.243 | 9.6 | 0.244 | | |
+| fast_hot | 0.216 | 4.6 | 0.219 | 1.38 | -61.4 |
+
+The extracted core draws 10.9 mW at typ (ssb core_mw), further over its 7 mW budget than the schematic (C24),
+because of the wider latch and the drawn wiring.
 
 ## Crossed corners (outside CI)
 
@@ -469,10 +554,48 @@ such a run once at reltol 5e-4 and prints tran_retry = 1; the five runs then rea
 (the command run by hand on R2a's run folders). The retry is the tighter tolerance, so it weakens nothing; its
 cost is about 100 s a retried run.
 
+**K23. The cal run cost 111-134 s of CPU a run on a loaded machine.** Most of the transient's time points sit at
+the clock edges where the logic's outputs change (about 30 points in each of 56 such cycles), and the rest are
+idle cycles limited by the largest step. Fix: 6 ns steps with the edge breakpoints, the logic's outputs 0.3 ns
+after the clock edge instead of 10 ps (the step that restarts after the breakpoint lands on them and is not cut
+into picosecond steps), a stop at 6.1 us, N_END 8 and N_MEAS 3 set by the bench, and nodesets for the noise deck
+(K24). The old and new commands, run side by side on seed 1 at each corner, took 111-134 s and 75-90 s, with the
+same codes and residuals within 2 uV. cmpth at 6 ns steps reads at most 0.042 mV (slow_cold). A run stopped by
+"time reversal" is repeated at 3 ns and reltol 5e-4 like one stopped by "timestep too small"; the five runs
+that needed the retry in R2a pass first time now.
+
+**K24. The noise deck's operating point was not the DC point.** `optran 0 0 0` keeps the transient's last point
+with no final Newton solve. At 1.5 us A3's class-AB bias (its 200 kohm bias resistor, a time constant of
+microseconds) was still moving, and an `op` after optran printed vcm 0.27 V against 0.43 V in the transient.
+Fix: the command turns the cal transient's final state into nodesets, from which Newton converges directly; the
+transient operating point stays only as a fallback, and no run needed it. The noise then reads 0.2361 mV rms
+instead of 0.2393 at typ seed 1, and 0.2918 instead of 0.2721 at fast_hot seed 1 (offset_mv 1.030 to 1.069).
+
+**K25. Tried for the cal run's cost and not kept** (typ seed 1, scratch runs): KLU, 21,742 Newton iterations
+against 16,078 (as K17); abstol 1e-10 or 1e-9, 4-7 % fewer iterations, not worth a tolerance change; itl4 15,
+no change; a shorter ramp (at the release vcm is still rising, 0.406 V against 0.427 V); N_SETTLE 6 (0.14-0.32 mV
+of step left at a bit-4 decision) and N_SETTLE_LSB 4 (0.37-0.40 mV at bit 3); 10 ns steps with no edge
+breakpoints ("time reversal" seven times), and 10 ns with them (cmpth 0.061 mV at slow_cold for 7 % fewer
+iterations).
+
 ## Sign-off runs
 
 **N1. The power bench timed out in run R2a.** Each of its five runs takes 152-291 s alone, but in R2a the machine
 also carried the retries of K22 and three crossed-corner runs, and three of five power runs passed signoff's
 10-minute limit. Fix: a 20-minute limit for that bench; nothing in the bench changed. CI run R2 was then run on an
 otherwise idle machine.
+
+**N2. ssb took 197-280 s of CPU a run against the plan's 90 s.** Runs: `signoff sim` of ssb on the schematic,
+one sample on a loaded machine: 197 s at typ, 225 s at slow_cold, 250 s at slow_hot, 280 s at fast_cold. Cause:
+Gear integration with every step bounded to 5 ps, and the clock running from t = 0. Fix: trapezoidal
+integration with steps up to 1 ns (the clock's pulse corners are breakpoints, and the error control keeps the
+step near 8 ps with the LO running), KLU, and the clock starting 2 ns before en. Newton iterations fell by 36 %
+at typ and 49 % at slow_cold (155 s and 99 s). Against the old deck loss_db moved by at most 0.03 dB, image_dbc
+by 0.7 dB, vgs_max_v by 8 mV and the gate levels by 10 mV. Gear with the late clock and KLU alone saved 2 %.
+Open: typ is still over 90 s on a loaded machine.
+
+**N3. ssb's image at typ is set by the mixer's gate bias settling.** vb overshoots by 42 mV 15 ns after en and is
+still 12 mV high when the read starts. Moving the read by 5 ns moves the image between -56.8 and -62.7 dBc, and
+the last half period alone reads -72.8 dBc. The figure reads high, on the safe side of the rows. A faster start
+of the gate bias would tighten it and shorten both ssb and power.
 
