@@ -72,7 +72,7 @@ if cm_err_mv > 50
   echo "loops: an op-amp output common mode is $&cm_err_mv mV off vcm at the operating point"
   set bad = 1
 end
-if abs(v(xdut.xcore.xmx.vfb) - vc) > 0.02
+if abs(v(xdut.xcore.xmx_vfb) - vc) > 0.02
   echo "loops: the mixer bias loop is not settled"
   set bad = 1
 end
@@ -90,6 +90,7 @@ end
 * |T| = 1 gives a margin of 180 + phase(T), interpolated in log |T|, and the least is kept. Loops: 5 the
 * known answer, 0 the vcm buffer (vcm over vref), 1 and 2 the trim DACs (vfb over vr), 4 the mixer's gate
 * bias (vfb over vcm) with en low, the calibration state, in which the mixer's bias keeps running.
+* The core is simulated as its extraction, a flat subcircuit, so its inner nets are named xmx_vfb.
 foreach k 5 0 1 2 4
   alter @ivref[acmag] = 0
   alter @ivri[acmag] = 0
@@ -117,7 +118,7 @@ foreach k 5 0 1 2 4
     let hh = v(kout)/v(kin)
   end
   if $k = 4
-    let hh = v(xdut.xcore.xmx.vfb)/v(xdut.vcm)
+    let hh = v(xdut.xcore.xmx_vfb)/v(xdut.vcm)
   end
   let tt = hh/(1 - hh)
   let mag = abs(tt)

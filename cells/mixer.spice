@@ -50,7 +50,7 @@ xmn4 bo bd vss vss sg13_lv_nmos w=4u l=2u               ; matched to xmn3
 xmk vu bo vss vss sg13_lv_nmos w=20u l=0.5u ng=4        ; sinks the 130 uA at vu = 0.11-0.13 V (triode: bo 0.40-0.49 V)
 xrs vfb vu vss rppd w=1u l=110u                         ; 30 kohm: the 0.30 V shift (x 10 uA)
 xcc bo cz cap_cmim w=18u l=18u                          ; 0.5 pF Miller: dominant pole on bo
-xrz cz vu vss rppd w=1u l=16u                           ; ~4.4 kohm > 1/gm(xmk): zero in the left half-plane for both en states
+xrz cz vu vss rppd w=1u l=28u                           ; ~7.7 kohm > 1/gm(xmk): LHP zero; 4.4 kohm left 49.6 deg at slow_cold drawn
 xrep vb vb vu vss sg13_lv_nmos w=40u l=0.13u ng=20      ; 3 uA/um: vb - L1 flattest over the corners
 xmcl vb enb vss vss sg13_lv_nmos w=10u l=0.13u ng=5     ; clamp: vb (and through the 4 kohm the gates) to vss at en = 0
 .ends mixer

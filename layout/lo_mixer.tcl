@@ -148,7 +148,7 @@ set bias {
     {sg13_lv_nmos mn3 4 2 1 {bd bd vss vss}} {sg13_lv_nmos mn4 4 2 1 {bo bd vss vss}}
     {sg13_lv_nmos mk 20 0.5 4 {vu bo vss vss}} {sg13_lv_nmos rep 40 0.13 20 {vb vb vu vss}}
     {sg13_lv_nmos mcl 10 0.13 5 {vb enb vss vss}}
-    {mim cc 18 18 1.0 {bo cz}} {rppd rz 1 16 1 {cz vu vss}} {rppd rs 1 110 1 {vfb vu vss}}
+    {mim cc 18 18 1.0 {bo cz}} {rppd rz 1 28 1 {cz vu vss}} {rppd rs 1 110 1 {vfb vu vss}}
 }
 set bias_map {en en vdd vdd vss vss vcm vcm ibias ibias vb vb}
 set mirror_row [row $mirror xmx_ $bias_map [expr {$switch_right + 6}] 0]

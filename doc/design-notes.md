@@ -459,6 +459,16 @@ five points across one clock period at both slow corners, on the schematic and t
 and again near the end, so a copy with only the header changed still ran at 1.2 V. Early scratch figures at the
 slow corners were thrown away for this; every figure above comes from `signoff sim`.
 
+**C39. The mixer's gate-bias loop lost 10 deg on the extraction.** Bench loops on the extracted core read 57.3 deg
+at typ and 49.6 deg at slow_cold (pm_aux missed), against 67.4 and 54.8 on the schematic in CI run R2, and the
+first clean-clone run of the extracted core stopped earlier because the bench probed v(xdut.xcore.xmx.vfb),
+which the flat extraction names xmx_vfb. Fix: the probe's flat name, and the compensating resistor from 4.4 to
+7.7 kohm (rppd 16 to 28 um), which moves the left-half-plane zero down to the drawn bo and vu. A scratch run of
+each candidate on the extracted netlist at slow_cold read 57.5 deg with 22 um, 63.2 deg with 28 um, 63.4 deg with a
+0.8 pF Miller capacitor and 73.1 deg with both larger; the resistor alone was taken, because it fits in the drawn
+bias row. loops then reads 63.1 deg (slow_cold), 69.1 (slow_hot), 74.4 (typ, the vcm buffer), 76.4 (fast_cold)
+and 70.8 (fast_hot), DRC and LVS unchanged.
+
 The layout is 62,309 um2 (347.0 x 179.6 um), DRC clean, LVS a match. The LO routes are 138.9 um each: Metal4 97.8,
 67.8, 37.8 and 7.8 um and TopMetal1 41.1, 71.2, 101.2 and 131.2 um, the TopMetal1 with dead ends of 15, 20 and
 5 um above lo0, lo1 and lo3 to make up for the divider level between lo1 and lo2. They extract at 37.5-39.6 fF,
@@ -482,7 +492,9 @@ configuration that adds these corners to signoff/kalmod.toml (2026-12-20): slow_
 high R and C), fast_hot_lv (ff, 105 C, 1.08 V, low R and C), slow_mos_fast_rc (ss, -40 C, 1.08 V, low R and C),
 fast_mos_slow_rc (ff, 105 C, 1.32 V, high R and C), sf_cold (sf, -40 C, 1.08 V) and fs_hot (fs, 105 C, 1.08 V).
 
-| bench | worst over the crossings | row |
+The table is the first run, with the old bias cell; X3 gives the runs with the new one.
+
+| bench | worst over the crossings (old bias cell) | row |
 |---|---|---|
 | cnr | -161.2 dBc/Hz (fast_hot_lv) | met |
 | im3 | -60.2 dBc (fs_hot) | met |
@@ -495,15 +507,59 @@ fast_mos_slow_rc (ff, 105 C, 1.32 V, high R and C), sf_cold (sf, -40 C, 1.08 V) 
 
 **X1. A3's 7 MHz window misses where vcm and the swing part ways.** vcm = 0.05 vdd + 20 uA (Ra || Rb) pairs low
 vdd with high R; with low R at low vdd it falls to 0.372 V (slow_mos_fast_rc) and 0.393 V (fast_hot_lv), and A3's
-trough reaches 0.127 and 0.148 V against the 0.15 V edge of its window. Not mended in this step. It is listed on
-signoff/pending (a3_window_crossings); a vcm that follows the transistors' corner rather than the resistors' is
-the next try.
+trough reaches 0.127 and 0.148 V against the 0.15 V edge of its window. Mended by X3.
 
 **X2. bench loops refuses three crossings.** Its state check holds vcm to 0.38-0.47 V, and vcm reads 0.495 V at
 fast_mos_slow_rc and 0.372 V at slow_mos_fast_rc, for the reason of X1. At slow_cold_hv (1.32 V) the whole
 modulator's DC point fails and the transient fallback stops with "timestep too small": the guesses of
-benches/lib/kalmod_nodeset.sp hold their highs at 1.08 V. Not mended in this step; listed on signoff/pending
-(a3_window_crossings).
+benches/lib/kalmod_nodeset.sp hold their highs at 1.08 V. Mended by X3: with the new bias cell loops finds a DC
+point there from the same guesses.
+
+**X3. vcm from a Vbe and a PTAT current (mends X1 and X2).** From the swing7 figures, A3's window needs vcm
+between 0.437 and 0.48 V at the slow corners and at least 0.43 V wherever R and C are high, at either supply. No
+mix of a vdd share and an I x R term holds both 1.08 V with low R and 1.32 V with high R, so vcm must be nearly
+flat. The bias cell now makes vcm = k Vbe + I2 (R1 || R2), buffered as before: Vbe from the kit's substrate PNP
+fed 10 uA, divided by 134 and 77 kohm (k = 0.365), and I2 = Ut ln(8 I1 / I2) / Rw from a weak-inversion pair
+with a 30 kohm rppd Rw, so that I2 (R1 || R2) is a ratio of rppd resistors. A fixed 5 uA into the pair's diode
+leaves no zero-current state (no start-up circuit), and a cascode from vref takes the pair's drain-induced
+drift off vdd. vcm reads 0.449-0.465 V over the five corners and the six crossings, against 0.372-0.495 V
+before, and moves 5 mV for 10 % of ibias against 34 mV. The cost is a higher vcm at the fast corners (0.415
+to 0.459 V) and at typ (0.433 to 0.456 V), up to 15 mV over the plan's 0.40-0.45 V; the old cell already read
+0.453 V at slow_hot.
+
+| corner | vcm before (V) | window margin before (mV) | vcm now (V) | window margin now (mV) |
+|---|---|---|---|---|
+| typ | 0.4325 | 25.0 | 0.4561 | 47.6 |
+| slow_cold | 0.4421 | 9.7 | 0.4535 | 20.4 |
+| slow_hot | 0.4529 | 15.7 | 0.4533 | 16.1 |
+| fast_cold | 0.4147 | 29.3 | 0.4597 | 72.9 |
+| fast_hot | 0.4177 | 25.1 | 0.4594 | 65.4 |
+| slow_cold_hv | 0.4760 | 51.5 | 0.4576 | 33.3 |
+| fast_hot_lv | 0.3926 | -2.0 | 0.4555 | 57.9 |
+| slow_mos_fast_rc | 0.3723 | -23.1 | 0.4495 | 52.6 |
+| fast_mos_slow_rc | 0.4949 | 64.1 | 0.4650 | 35.3 |
+| sf_cold | 0.4152 | 7.3 | 0.4540 | 45.3 |
+| fs_hot | 0.4226 | 7.6 | 0.4555 | 38.5 |
+
+With the new cell at the six crossings (design runs of 2026-12-20 through the scratch configuration with the
+crossings): bench loops runs at every one, 54.2 deg the least (slow_mos_fast_rc), slow_cold_hv included, where
+the old cell had no DC point in loops or in pm at 7 and 20 MHz; cnr -161.1 dBc/Hz the worst (fast_hot_lv); im3
+-59.7 dBc the worst (fs_hot); pm 69.8 deg filter and 54.7 deg CMFB the worst (slow_mos_fast_rc); startup 11.9 mV
+at most. At the locked corners pm_aux moves by at most 2.3 deg (fast_hot 68.3 to 66.0), the CMFB margin at
+slow_cold from 61.5 to 58.8 deg, im3 at slow_cold from -60.4 to -60.0 dBc and at slow_hot not at all (-57.1
+dBc); cnr moves by less than 0.1 dB. cal at slow_hot (two seeds) reads 1.07 and 1.31 mV, and power at typ on the
+extracted core 28.2 mW. The sign-off run that follows holds the rest.
+
+**X4. Failures met on the way to X3** (scratch decks, operating points at the eleven corners):
+- With the pair's diode current fixed, vcm followed R by 8-15 mV, 0.465 V at ff, 105 C, 1.32 V with high R.
+  Cause: Ut ln(8 I1 / I2) rises as I2 falls with Rw. Fix: I2 fed back into the diode.
+- A wholly self-biased pair (a 0.4 uA start-up leak only) put ff 16-20 mV above ss at 105 C, because the pair's
+  voltage spreads with its inversion level. Fix: the fixed 5 uA plus I2, which leaves about 4 mV.
+- Without the cascode vref rose 10-13 mV from 1.08 to 1.32 V (drain-induced drift in the 8x device, whose drain
+  sat at vdd - VSG). With it, 4.5 mV.
+- Operating-point guesses for the new nodes taken from typ gave no DC point in loops at slow_cold and
+  slow_mos_fast_rc (gmin and source stepping failed and the transient operating point hung). Fix: guesses from
+  the slow_cold state; the operating point then converges directly at all eleven corners.
 
 ## Calibration (second cut: preamplifier, power-up ramp, decision noise)
 
