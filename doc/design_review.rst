@@ -8,8 +8,8 @@ of the second review of the plan (found by reading the plan and the specificatio
 and F1 on are findings of our own work. Severity is *high* where a limit of the specification fails,
 *medium* where a budget of the plan or a project row fails, and *low* otherwise.
 
-Figures name their run. CI run R2 is the sign-off run of this step (see the README). Design runs are
-`signoff sim` of one bench at one corner.
+Figures name their run. CI runs R2, R3 and R4 are clean-clone runs of `bash .ci/run` (see the README and
+design notes N5). Design runs are `signoff sim` of one bench at one corner.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +82,9 @@ Figures name their run. CI run R2 is the sign-off run of this step (see the READ
        81-170 s with seven runs sharing the machine (CI run R2); the power bench reads one period
        of an 8.75 MHz in-band tone with the LO on for about 145 ns; ssb starts its LO later
      - README records the run's wall time, core-minutes and longest single run: CI run R2 took 263
-       core-minutes and 37.5 minutes on 8 cores, over the 240 and 30 of the plan (open)
+       core-minutes and 37.5 minutes on 8 cores; with the extracted core in ssb and power, CI runs
+       R3 and R4 took 317 and 344 core-minutes and 53 and 49 minutes, over the 240 and 30 of the plan
+       (open, design notes N5), after cal (K23), ssb (N2) and the extraction (C32) were made cheaper
    * - R12
      - the latch alone moved its threshold by up to +/-30 mV at reltol 1e-3
      - high
@@ -94,7 +96,8 @@ Figures name their run. CI run R2 is the sign-off run of this step (see the READ
      - the decision noise needs a DC point that the calibration circuit does not have
      - high
      - cal is a command bench: the paths' noise at the final codes on a second circuit with bench
-       sources on the digital pins, and the preamplifier alone at its balance point
+       sources on the digital pins, whose DC point Newton finds from the cal transient's final state
+       (F16), and the preamplifier alone at its balance point
      - cal prints noise_mv_rms and offset_mv = abs(residual) + 3 sigma / sqrt(2) at every corner and
        seed (row offset)
    * - R14
@@ -106,8 +109,8 @@ Figures name their run. CI run R2 is the sign-off run of this step (see the READ
      - the LO's frequency margin at slow_hot is smaller than extraction will add
      - medium
      - estimated wire loads on logen's internal nets; logen reworked to form its phases from 3.08 GHz
-     - project row lo_margin (bench lo_margin) at every corner on the schematic (met in CI run R2); on
-       the extraction the divider fails (F11)
+     - project row lo_margin (bench lo_margin) at every corner on the extraction (met in CI runs R3
+       and R4; design notes C35 to C37)
    * - S1
      - the offset row could not see comparator or filter noise at the decision instant
      - high
@@ -200,8 +203,9 @@ Figures name their run. CI run R2 is the sign-off run of this step (see the READ
      - at crossings of the ranges (low-R passives at low supply, and the reverse) vcm leaves its window
        and A3 clips at the 7 MHz setting
      - medium
-     - open: a vcm that follows the transistors' corner
-     - crossed-corner runs outside CI (design notes X1, X2; pending key crossed_corners)
+     - open: a vcm from a Vbe and a PTAT current held every crossing but broke the offset row at
+       slow_cold seed 7 in CI run R4, and was not kept (design notes X3)
+     - crossed-corner runs outside CI (design notes X1 to X3; pending key crossed_corners)
    * - F13
      - with en high and the clock still the whole modulator has no DC point that ngspice finds
      - low
@@ -221,7 +225,8 @@ Figures name their run. CI run R2 is the sign-off run of this step (see the READ
        the operating point fell back to a transient one (design notes P7)
      - medium
      - every guess inside the core in both spellings
-     - power and loops on the extraction at every corner (no stepping, no transient operating point)
+     - power and loops on the extraction at every corner, where signoff notes any transient
+       operating point (none in CI runs R3 and R4)
    * - F16
      - the cal bench's noise deck took the transient's last point as its operating point, which was
        not yet the DC point (vcm 0.27 V against 0.43 V; design notes K24)

@@ -38,19 +38,23 @@ iverilog -g2012 -P kalmod_cosim.N_SETTLE=7 -P kalmod_cosim.N_SETTLE_LSB=5 -P kal
 deck "$ROOT/benches/cal.sp" "$DIR/tran.sp"
 # A latch decision can collapse the step at reltol 1e-3 ("Timestep too small", 5 of 100 runs in CI run
 # R2), and a rejected 6 ns step can carry the logic back in time ("time reversal"), so such a run is
-# repeated once at the tighter 5e-4 with 3 ns steps and says so in tran_retry. Any other failure, or a
-# second one, ends the run.
+# repeated at 5e-4 with 3 ns steps, and if that fails too at 1e-4 (3 of 100 runs in CI run R4), and
+# tran_retry says how often. Any other failure, or a third one, ends the run.
 tran() { (cd "$DIR" && stdbuf -oL ngspice -b tran.sp > tran.log 2>&1) && ! failed "$DIR/tran.log"; }
 retry=0
-if ! tran; then
+while ! tran; do
   grep -Eq 'Timestep too small|time reversal' "$DIR/tran.log" || die "the transient failed; see $DIR/tran.log"
-  mv "$DIR/tran.log" "$DIR/tran_first.log"
-  sed -i -e 's/reltol=1e-3 /reltol=5e-4 /' -e 's/^tran 3n \(\S*\) 0 6n$/tran 3n \1 0 3n/' "$DIR/tran.sp"
-  grep -q 'reltol=5e-4 ' "$DIR/tran.sp" || die "no reltol to tighten in $DIR/tran.sp"
-  grep -q '^tran 3n \S* 0 3n$' "$DIR/tran.sp" || die "no step to shorten in $DIR/tran.sp"
-  tran || die "the transient failed at reltol 5e-4 too; see $DIR/tran.log"
-  retry=1
-fi
+  retry=$((retry + 1))
+  mv "$DIR/tran.log" "$DIR/tran_try$retry.log"
+  case $retry in
+    1) sed -i -e 's/reltol=1e-3 /reltol=5e-4 /' -e 's/^tran 3n \(\S*\) 0 6n$/tran 3n \1 0 3n/' "$DIR/tran.sp"
+       grep -q 'reltol=5e-4 ' "$DIR/tran.sp" || die "no reltol to tighten in $DIR/tran.sp"
+       grep -q '^tran 3n \S* 0 3n$' "$DIR/tran.sp" || die "no step to shorten in $DIR/tran.sp" ;;
+    2) sed -i 's/reltol=5e-4 /reltol=1e-4 /' "$DIR/tran.sp"
+       grep -q 'reltol=1e-4 ' "$DIR/tran.sp" || die "no reltol to tighten in $DIR/tran.sp" ;;
+    *) die "the transient failed at reltol 1e-4 too; see $DIR/tran_try$retry.log" ;;
+  esac
+done
 echo "tran_retry = $retry"
 params=$(python3 "$ROOT/benches/cal/figures.py" --params "$DIR/tran.log") || exit 1
 python3 "$ROOT/benches/cal/figures.py" --nodesets "$DIR/state.raw" > "$DIR/nodesets.inc" || exit 1

@@ -28,51 +28,70 @@ lo_mixer, the LO generator with the mixer, is drawn by layout/lo_mixer.tcl.
 
 ## Results
 
-Every figure below comes from **CI run R2**: `bash .ci/run` (which calls `make test`) in a clean clone of
-commit aa89c0c with an empty HOME, started 2026-12-20 06:51 UTC on an 8-core machine. The source is the
-schematic, with transistors throughout. lo_mixer is drawn and passes DRC and LVS, but its extraction
-fails sideband_loss (last row), so signoff/kalmod.toml still simulates its schematic, which carries no
-estimated wire loads now that the layout matches it. Worst is the worst value over the corners (and
-seeds) that the row runs.
+The figures come from two runs, both on transistors with lo_mixer simulated as its extraction (the
+merged netlist of `make extract`) and every other block as its schematic:
 
-| row | limit | worst (corner) | other corners | status |
-|---|---|---|---|---|
-| cnr_48m, CNR at 48 MHz, 20 MHz pole (dBc/Hz) | ≤ −153 | −160.8 (fast_hot) | typ −163.9, slow_cold −166.5, slow_hot −164.8, fast_cold −162.8 | met; stretch −158 met too |
-| sideband_loss, 14 MHz, mixer input to RF (dB) | ≤ 3, typ | 1.35 (typ) | | met on the schematic |
-| image, same run (dBc) | ≤ −30 | −47.1 (slow_hot) | typ −60.7, slow_cold −51.9, fast_cold −70.2, fast_hot −76.7 | met on the schematic |
-| image_mismatch, 10 seeds at typ (dBc) | ≤ −30 | −36.8 (seed 2) | −61.1 to −41.8 for the other nine | met on the schematic |
-| im3, 4 + 5 MHz, 0.2 V peak each, 50 MHz pole (dBc) | ≤ −55 | −57.1 (slow_hot) | typ −65.5, slow_cold −60.4, fast_cold −70.1, fast_hot −66.9 | met |
-| offset, after calibration with the decision noise, 20 seeds (mV) | ≤ 2.5 | 1.26 (slow_hot, seed 18) | typ 1.05, slow_cold 1.12, fast_cold 1.00, fast_hot 1.22; cal_err 0 on all 100 runs | met |
-| pm_filter, 7 / 20 / 50 MHz (deg) | ≥ 50 | 71.7 (slow_hot, 50 MHz) | typ 73.2 | met |
-| pm_cmfb, 7 / 20 / 50 MHz (deg) | ≥ 50 | 53.9 (fast_cold, 50 MHz) | typ 58.0 | met |
-| pm_aux, vcm buffer, trim DAC and mixer bias loops (deg) | ≥ 50 | 54.8 (slow_cold) | typ 67.4, slow_hot 63.1, fast_cold 68.3, fast_hot 68.3 | met |
-| power, LO on, 0.25 Vrms 8.75 MHz tone (mW) | ≤ 30, typ | 26.0 (typ) | slow_cold 18.5, slow_hot 19.1, fast_cold 33.5, fast_hot 34.0 (not bound) | met |
-| function_typ, whole modulator's wanted sideband against the mixer input (dB) | ≥ −3, typ | −1.39 (typ) | slow_cold −1.41, slow_hot −1.90, fast_cold −1.17, fast_hot −1.37 (not bound) | met |
-| function, whole modulator's image against the wanted sideband (dBc) | ≤ −30 | −45.9 (slow_hot) | typ −55.3, slow_cold −56.7, fast_cold −60.6, fast_hot −58.5 | met |
-| logic_bench, failures of the logic's bench | 0 | 0 | | met |
-| model_gain, aclr_model, flow_setup, flow_hold, flow_drc | | not built | | pending (third step of the plan) |
-| a3_window_7mhz (project row), A3's window margin at the 7 MHz setting (mV) | ≥ 0 | 9.7 (slow_cold) | typ 25.0, slow_hot 15.7, fast_cold 29.3, fast_hot 25.1 | met |
-| cmp_threshold (project row), comparator threshold at reltol 1e-3 against 1e-5 (mV) | ≤ 0.1 | 0.023 (slow_cold) | typ 0.005 | met |
-| lo_margin (project row), four 25 % phases from 3.08 GHz | phase_ok = 1 | 1 at every corner | high margin 0.110 V (slow_hot) to 0.252 V (fast_cold) | met on the schematic |
-| startup_cm (project row), output CM error after a power-up ramp (mV) | ≤ 50 | 12.7 (slow_cold) | typ 9.0 | met |
-| mixer_vgs_max (project row), largest mixer-device VGS/VGD (V) | ≤ 1.5 | 1.345 (fast_cold) | typ 1.239 | met |
-| lo_mixer sideband_loss on the extraction (dB) | ≤ 3, typ | 30.4 (typ) | | **not met**: the drawn wiring slows logen's divider; pending |
+- **CI run R3**: `bash .ci/run` (which calls `make test`) in a clean clone of commit e03a617 with an empty
+  HOME, started 2026-12-20 10:50 UTC on an 8-core machine, with up to three design runs beside it.
+  It gives the rows whose benches hold no mixer (cnr, im3, offset, the filter loops, the project rows
+  of the baseband and the comparator, lo_margin and the logic).
+- **Run S1**: `signoff sim signoff/kalmod.toml power ssb loops -j 8` on the final tree, 2026-12-20 12:42
+  UTC. The mixer's compensating resistor changed after R3 (design notes C39), so every row that
+  simulates the mixer comes from S1.
 
-The whole modulator at typ (bench power, the same run) takes the 8.75 MHz bench DAC tone at 57.3 % of full
-scale to 0.256 Vrms at the mixer input and to the upper sideband at 1.40875 GHz, with the LO from the
-2.8 GHz clock: wanted sideband −1.39 dB against the mixer input, image −55.3 dBc, LO feedthrough
-−53.4 dBc with the trim codes at mid-scale.
+Worst is the worst value over the corners (and seeds) that the row runs.
 
-The calibration (bench cal, the same run) starts from a supply and bias ramp, releases rst_n at 0.8 us
-and reads the residual in the cal_meas window. Its decision noise is 0.20 mV rms (cold corners) to
-0.32 mV rms (slow_hot), and offset_mv adds 3 sigma / sqrt(2) of it to the residual. Five of the 100 runs
-were repeated at reltol 5e-4 after "timestep too small" at 1e-3 (design notes K22).
+| row | limit | worst (corner) | other corners | run | status |
+|---|---|---|---|---|---|
+| cnr_48m, CNR at 48 MHz, 20 MHz pole (dBc/Hz) | ≤ −153 | −160.8 (fast_hot) | typ −163.9, slow_cold −166.5, slow_hot −164.8, fast_cold −162.8 | R3 | met; stretch −158 met too |
+| sideband_loss, 14 MHz, mixer input to RF (dB) | ≤ 3, typ | 1.41 (typ) | | S1 | met, extracted core |
+| image, same run (dBc) | ≤ −30 | −48.8 (slow_hot) | typ −58.7, slow_cold −70.8, fast_cold −64.4, fast_hot −64.2 | S1 | met, extracted core |
+| image_mismatch, 10 seeds at typ (dBc) | ≤ −30 | −39.2 (seed 9) | −60.4 to −39.4 for the other nine | S1 | met, extracted core |
+| im3, 4 + 5 MHz, 0.2 V peak each, 50 MHz pole (dBc) | ≤ −55 | −57.1 (slow_hot) | typ −65.5, slow_cold −60.4, fast_cold −70.1, fast_hot −66.9 | R3 | met |
+| offset, after calibration with the decision noise, 20 seeds (mV) | ≤ 2.5 | 1.31 (fast_hot, seed 9) | typ 1.04, slow_cold 1.12, slow_hot 1.26, fast_cold 0.99; cal_err 0 on all 100 runs | R3 | met |
+| pm_filter, 7 / 20 / 50 MHz (deg) | ≥ 50 | 71.7 (slow_hot, 50 MHz) | typ 73.2 | R3 | met |
+| pm_cmfb, 7 / 20 / 50 MHz (deg) | ≥ 50 | 53.9 (fast_cold, 50 MHz) | typ 58.0 | R3 | met |
+| pm_aux, vcm buffer, trim DAC and mixer bias loops (deg) | ≥ 50 | 63.3 (slow_cold, mixer bias loop) | typ 74.5, slow_hot 69.4, fast_cold 76.5, fast_hot 70.9 | S1 | met, extracted core |
+| power, LO on, 0.25 Vrms 8.75 MHz tone (mW) | ≤ 30, typ | 28.3 (typ) | slow_cold 20.3, slow_hot 21.0, fast_cold 36.2, fast_hot 36.8 (not bound) | S1 | met, extracted core |
+| function_typ, whole modulator's wanted sideband against the mixer input (dB) | ≥ −3, typ | −1.47 (typ) | slow_cold −1.67, slow_hot −2.39, fast_cold −1.20, fast_hot −1.43 (not bound) | S1 | met, extracted core |
+| function, whole modulator's image against the wanted sideband (dBc) | ≤ −30 | −49.9 (slow_hot) | typ −50.0, slow_cold −56.6, fast_cold −58.1, fast_hot −55.6 | S1 | met, extracted core |
+| logic_bench, failures of the logic's bench | 0 | 0 | | R3 | met |
+| model_gain, aclr_model, flow_setup, flow_hold, flow_drc | | not built | | | pending (third step of the plan) |
+| a3_window_7mhz (project row), A3's window margin at the 7 MHz setting (mV) | ≥ 0 | 9.7 (slow_cold) | typ 25.0, slow_hot 15.7, fast_cold 29.3, fast_hot 25.1 | R3 | met |
+| cmp_threshold (project row), comparator threshold at reltol 1e-3 with 6 ns steps against 1e-5 (mV) | ≤ 0.1 | 0.042 (slow_cold) | typ 0.005 | R3 | met |
+| lo_margin (project row), four 25 % phases from 3.08 GHz | phase_ok = 1 | 1 at every corner | | R3 | met, extracted core |
+| startup_cm (project row), output CM error after a power-up ramp (mV) | ≤ 50 | 12.7 (slow_cold) | typ 9.0 | R3 | met |
+| mixer_vgs_max (project row), largest mixer-device VGS/VGD (V) | ≤ 1.5 | 1.395 (fast_cold) | typ 1.282 | S1 | met, extracted core |
 
-Run R2 took 37.5 minutes of wall time (`make test` 2,245 s) and 263 core-minutes (user and system time
-of `bash .ci/run`), with SIGNOFF OPEN for both configurations. That is over the plan's 240 core-minutes
-and 30 minutes. The cal bench takes 151 of them (81 to 170 s a run with seven runs sharing the
-machine; 63 to 70 s alone at typ), ssb 41, power 38 and the extracted core's ssb 16. The longest single
-run was power at fast_cold, 602 s.
+The drawn core, lo_mixer, is 62,309 um2 (347.0 x 179.6 um; doc/lo_mixer_layout.png). Its own sign-off run
+(signoff/lo_mixer.toml, in R3 and R4) passes DRC with no error, LVS (a match of the merged extraction and
+of Magic's own), the pex check and sideband_loss, and its planted layout fault is caught by LVS: SIGNOFF
+PASS. signoff labels the modulator's rows "on the schematic" because the blocks around the core are
+schematics.
+
+The whole modulator at typ (bench power, run S1) takes the 8.75 MHz bench DAC tone at 57.3 % of full
+scale to the mixer input and to the upper sideband at 1.40875 GHz, with the LO from the 2.8 GHz clock:
+wanted sideband −1.47 dB against the mixer input, image −50.0 dBc, LO feedthrough −52.3 dBc with the trim
+codes at mid-scale.
+
+The calibration (bench cal, run R3) starts from a supply and bias ramp, releases rst_n at 0.8 us and
+reads the residual in the cal_meas window. Its decision noise is 0.20 mV rms (cold corners) to 0.32 mV
+rms (slow_hot), and offset_mv adds 3 sigma / sqrt(2) of it to the residual. Five of the 100 runs were
+repeated at reltol 5e-4 after "timestep too small" at 1e-3; the bench now tries 1e-4 after that
+(design notes K22, K23).
+
+### Run cost
+
+The sign-off run is over its budget of 240 core-minutes and 30 minutes on 8 cores (design notes N5):
+
+| run | core-minutes (user + system of `bash .ci/run`) | wall time | longest single run |
+|---|---|---|---|
+| CI run R3 (e03a617, design runs beside it) | 317 | 52.6 min | power at fast_cold, 1090 s |
+| CI run R4 (11c1d67, nothing beside it) | 344 | 49.0 min | power at fast_cold, 920 s |
+
+R4 carried a bias cell that was then taken back (design notes X3), and its cal runs needed eight retries
+where R3's needed five. In R4 the cal bench took 192 of the summed run minutes, power 59, ssb 49 and pm
+13.
 
 ## Pins
 
@@ -95,7 +114,8 @@ ramped, and on cal_start. With en low, it searches 7 bits on the even trim codes
 side, once straight and once with the comparator's inputs swapped, and loads c1 + c2 + 1. It then holds
 en low for N_END cycles, raises cal_meas for N_MEAS cycles and sets en and cal_done. The logic's
 parameters are the settle counts N_SETTLE = 7 and N_SETTLE_LSB = 5 clk_cal cycles, N_END = 10 and
-N_MEAS = 4, with clk_cal at 26 MHz.
+N_MEAS = 4, with clk_cal at 26 MHz. The cal bench sets N_END = 8 and N_MEAS = 3, which its runs show
+settled (design notes K23).
 
 ## Set up and run on a fresh machine
 
@@ -103,7 +123,7 @@ The machine needs ngspice 45, Icarus Verilog, Yosys with read_slang, Magic, Netg
 SG13G2 kit under $PDK_ROOT, GNU make, bash, python3 and the sign-off command `signoff` (see below).
 `.ci/run` installs the Debian packages and checks the rest.
 
-    make sim CORNER=typ TEMP=27 VDD=1.2    # the whole modulator on transistors (about 4 minutes)
+    make sim CORNER=typ TEMP=27 VDD=1.2    # the whole modulator on transistors (about 10 minutes)
     make test                              # input cases, the drawing, every sign-off run, then signoff/pending
 
 ## Commands of the specification
@@ -120,8 +140,10 @@ SG13G2 kit under $PDK_ROOT, GNU make, bash, python3 and the sign-off command `si
   each residual, the decision noise, the preamplifier's gain, cal_err and tran_retry (1 where a run
   was repeated at reltol 5e-4). The sign-off run's offset row uses seeds 1 to
   20 at every corner.
-- `make layout` draws lo_mixer into build/layout and runs the kit's DRC through signoff; `make pex` runs
-  LVS and writes the C-only extraction to build/extracted.
+- `make layout` draws lo_mixer into build/layout and runs the kit's DRC through signoff; `make pex` writes
+  the C-only extraction to build/extracted, merges its parallel fingers into build/extracted/
+  lo_mixer_merged.spice (layout/lo_mixer_merge.py; `make extract` does these two steps alone) and runs
+  LVS on it. Every bench that holds lo_mixer simulates that merged extraction.
 - `make logic` runs the calibration logic's own SystemVerilog bench.
 - Bad input (an unknown corner, TEMP or VDD out of range or not a number, a SEED that is not a positive
   integer, a PDK_ROOT without the kit) gets a one-line error and a non-zero exit before anything runs or

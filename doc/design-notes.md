@@ -466,8 +466,8 @@ which the flat extraction names xmx_vfb. Fix: the probe's flat name, and the com
 7.7 kohm (rppd 16 to 28 um), which moves the left-half-plane zero down to the drawn bo and vu. A scratch run of
 each candidate on the extracted netlist at slow_cold read 57.5 deg with 22 um, 63.2 deg with 28 um, 63.4 deg with a
 0.8 pF Miller capacitor and 73.1 deg with both larger; the resistor alone was taken, because it fits in the drawn
-bias row. loops then reads 63.1 deg (slow_cold), 69.1 (slow_hot), 74.4 (typ, the vcm buffer), 76.4 (fast_cold)
-and 70.8 (fast_hot), DRC and LVS unchanged.
+bias row. loops then reads 63.3 deg (slow_cold), 69.4 (slow_hot), 74.5 (typ, the vcm buffer), 76.5 (fast_cold)
+and 70.9 (fast_hot) in run S1 (README), DRC and LVS unchanged.
 
 The layout is 62,309 um2 (347.0 x 179.6 um), DRC clean, LVS a match. The LO routes are 138.9 um each: Metal4 97.8,
 67.8, 37.8 and 7.8 um and TopMetal1 41.1, 71.2, 101.2 and 131.2 um, the TopMetal1 with dead ends of 15, 20 and
@@ -507,7 +507,7 @@ The table is the first run, with the old bias cell; X3 gives the runs with the n
 
 **X1. A3's 7 MHz window misses where vcm and the swing part ways.** vcm = 0.05 vdd + 20 uA (Ra || Rb) pairs low
 vdd with high R; with low R at low vdd it falls to 0.372 V (slow_mos_fast_rc) and 0.393 V (fast_hot_lv), and A3's
-trough reaches 0.127 and 0.148 V against the 0.15 V edge of its window. Mended by X3.
+trough reaches 0.127 and 0.148 V against the 0.15 V edge of its window. Not mended: X3 was tried and not kept.
 
 **X2. bench loops refuses three crossings.** Its state check holds vcm to 0.38-0.47 V, and vcm reads 0.495 V at
 fast_mos_slow_rc and 0.372 V at slow_mos_fast_rc, for the reason of X1. At slow_cold_hv (1.32 V) the whole
@@ -515,7 +515,7 @@ modulator's DC point fails and the transient fallback stops with "timestep too s
 benches/lib/kalmod_nodeset.sp hold their highs at 1.08 V. Mended by X3: with the new bias cell loops finds a DC
 point there from the same guesses.
 
-**X3. vcm from a Vbe and a PTAT current (mends X1 and X2).** From the swing7 figures, A3's window needs vcm
+**X3. vcm from a Vbe and a PTAT current (attempt 2 at X1 and X2, tried and not kept).** From the swing7 figures, A3's window needs vcm
 between 0.437 and 0.48 V at the slow corners and at least 0.43 V wherever R and C are high, at either supply. No
 mix of a vdd share and an I x R term holds both 1.08 V with low R and 1.32 V with high R, so vcm must be nearly
 flat. The bias cell now makes vcm = k Vbe + I2 (R1 || R2), buffered as before: Vbe from the kit's substrate PNP
@@ -548,7 +548,12 @@ the old cell had no DC point in loops or in pm at 7 and 20 MHz; cnr -161.1 dBc/H
 at most. At the locked corners pm_aux moves by at most 2.3 deg (fast_hot 68.3 to 66.0), the CMFB margin at
 slow_cold from 61.5 to 58.8 deg, im3 at slow_cold from -60.4 to -60.0 dBc and at slow_hot not at all (-57.1
 dBc); cnr moves by less than 0.1 dB. cal at slow_hot (two seeds) reads 1.07 and 1.31 mV, and power at typ on the
-extracted core 28.2 mW. The sign-off run that follows holds the rest.
+extracted core 28.2 mW. In CI run R4 (`bash .ci/run` in a clean clone of 11c1d67, 2026-12-20 11:49 UTC) it met
+every other row but offset: slow_cold seed 7 calibrated to residuals of 3.45 mV (I) and 10.9 mV (Q), offset_mv
+11.4 mV, where the old cell gave 0.80 mV on the same seed in CI run R3. A calibration that starts 0.8 us after
+the supply ramp is not shown to be valid with this reference, whose start-up at slow_cold has not been
+simulated on its own. The old cell is therefore back in cells/bias.spice, and X1 and X2 stay open (pending key
+crossed_corners). Next: the new cell's start-up time at slow_cold, then the cal bench on it.
 
 **X4. Failures met on the way to X3** (scratch decks, operating points at the eleven corners):
 - With the pair's diode current fixed, vcm followed R by 8-15 mV, 0.465 V at ff, 105 C, 1.32 V with high R.
@@ -634,6 +639,12 @@ of step left at a bit-4 decision) and N_SETTLE_LSB 4 (0.37-0.40 mV at bit 3); 10
 breakpoints ("time reversal" seven times), and 10 ns with them (cmpth 0.061 mV at slow_cold for 7 % fewer
 iterations).
 
+**K26. Three cal runs of CI run R4 stopped at reltol 5e-4 too** (typ seed 8, fast_cold seeds 2 and 19, "timestep
+too small" at 1.1-5.5 us, once "trouble with node xcmp.selqb"), with the bias cell of X3. Run again by hand in
+copies of their run folders: trapezoidal integration at 5e-4 passed two of three, gear at reltol 1e-4 with 3 ns
+steps all three (residuals of at most 0.26 mV). Fix: the command tries 1e-4 after 5e-4 and
+prints tran_retry = 2 (typ seed 8 through the whole command: tran_retry 2, offset_mv 0.654).
+
 ## Sign-off runs
 
 **N1. The power bench timed out in run R2a.** Each of its five runs takes 152-291 s alone, but in R2a the machine
@@ -655,3 +666,15 @@ still 12 mV high when the read starts. Moving the read by 5 ns moves the image b
 the last half period alone reads -72.8 dBc. The figure reads high, on the safe side of the rows. A faster start
 of the gate bias would tighten it and shorten both ssb and power.
 
+**N4. The new bias cell of X3 made three pm runs fall back to a transient operating point** in CI run R4
+(slow_hot at 7 and 50 MHz, typ at 7 MHz), which signoff noted; the figures were met. The cell was not kept
+(X3), so this stays with it.
+
+**N5. The sign-off run costs 317-344 core-minutes and 49-53 minutes on 8 cores, against 240 and 30.** CI run
+R3 (`bash .ci/run` in a clean clone of e03a617, 2026-12-20 10:50 UTC, with up to three design runs beside it):
+317 core-minutes and 52.6 minutes. CI run R4 (clone of 11c1d67, 11:49 UTC, nothing beside it): 344
+core-minutes and 49.0 minutes, the longest single run power at fast_cold, 920 s. By bench, the sum of run times
+in R4 is cal 192 minutes (100 runs, 251 s the longest), power 59 (5), ssb 49 (15), pm 13 (15), lo_margin 7,
+cmpth 5, im3 3, loops 2 and the rest 3. The extracted core costs power and ssb about a fifth more than the
+schematic did, and the cal runs cost more in a full run than alone (75-90 s alone, about 115 s on average in
+R4). Open. The next cuts are in cal: its 100 runs are more than half of the cost.
