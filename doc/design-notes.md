@@ -678,3 +678,6 @@ in R4 is cal 192 minutes (100 runs, 251 s the longest), power 59 (5), ssb 49 (15
 cmpth 5, im3 3, loops 2 and the rest 3. The extracted core costs power and ssb about a fifth more than the
 schematic did, and the cal runs cost more in a full run than alone (75-90 s alone, about 115 s on average in
 R4). Open. The next cuts are in cal: its 100 runs are more than half of the cost.
+
+**N6. power at fast_cold took 1090 s in CI run R3** (920 s in R4), near the bench's 20-minute limit of N1, since the
+extracted core is in it. The limit is now 30 minutes; nothing in the bench changed.
