@@ -86,7 +86,7 @@ rbrk brk 0 1k
 * reltol 1e-3 with 6 ns steps decides right with the preamplifier ahead of the latch (bench cmpth).
 * xtrtol = 7 keeps ngspice's usual truncation tolerance, which XSPICE would otherwise cut to 1. Steps
 * of 5 ns made d_cosim report "time reversal" before the edge breakpoints above, and 6 ns steps are
-* used with them. The command repeats a run stopped that way at 3 ns and reltol 5e-4.
+* used with them. The command repeats a run stopped that way at 3 ns and reltol 5e-4, then 1e-4.
 .option method=gear reltol=1e-3 xtrtol=7 itl4=50
 
 * Every node voltage is kept, so that the command can hand the final state to the noise deck as

@@ -14,8 +14,8 @@ kalmod ssb: wanted-sideband loss and image of the LO generator and mixer (rows s
 .param asrc={sqrt(2)*vin_rms*hmag/2}
 * RUN PLAN
 * The tone settles in the pole with the clock stopped. The clock starts 2 ns before en rises at ten,
-* as in the product, so the LO start is in the run. The read starts 30 ns after en, with the gate bias
-* within 12 mV of its level at the end of the run (typ). Its remaining drift leaks into the image bin,
+* as in the product, so the LO start is in the run. The read starts 30 ns after en, while the gate bias
+* still drifts by a few mV (design notes N3). That drift leaks into the image bin,
 * so image_dbc reads high rather than low. The read is one whole tone period, over which the LO
 * leakage (one tone frequency from both bins) and C-IM3 (two from the image) drop out.
 .param ten=20n tm1=50n nper=1 tstop={tm1 + nper/fbb}

@@ -3,7 +3,7 @@
 * CLOCKED INVERTERS
 * Both internal nodes are driven on both edges while ck is high; ckb is the clock NAND's own output,
 * so en = 0 (ck low, ckb high) leaves the latch opaque and the reset alone sets it.
-xmd  mb d t1 vss sg13_lv_nmos w=12u l=0.13u ng=6      ; data, mb = not d; 2x for the drawn ~28 fF on m and mb
+xmd  mb d t1 vss sg13_lv_nmos w=12u l=0.13u ng=6      ; data, mb = not d; 2x for the drawn 30-34 fF on m and mb
 xmc1 t1 ck vss vss sg13_lv_nmos w=12u l=0.13u ng=6    ; clock, as xmd
 xpd  mb d u1 vdd sg13_lv_pmos w=18u l=0.13u ng=9      ; data pull-up, 2.25x: the drawn latch rose slowest
 xpc1 u1 ckb vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9   ; clock, as xpd
@@ -23,7 +23,7 @@ xkn2 mb m vss vss sg13_lv_nmos w=2u l=0.13u           ; matched to xkn1
 xrst m rst vss vss sg13_lv_nmos w=4u l=0.13u ng=2     ; q = 0 while en = 0: beats the 6 um keeper
 
 * OUTPUT BUFFERS
-xbqn q mb vss vss sg13_lv_nmos w=10u l=0.13u ng=5     ; next latch, a phase gate and ~30 fF of drawn wire
+xbqn q mb vss vss sg13_lv_nmos w=10u l=0.13u ng=5     ; next latch, a phase gate and 35-37 fF of drawn wire
 xbqp q mb vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9
 xbbn qb m vss vss sg13_lv_nmos w=10u l=0.13u ng=5     ; matched to the q buffer
 xbbp qb m vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9
@@ -70,11 +70,11 @@ xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * LATCH CLOCKS
-xbp1a ckpb clkp n1p vss sg13_lv_nmos w=12u l=0.13u ng=6 ; NAND2(clkp, en): inverter, PMOS clocks, 30 fF
+xbp1a ckpb clkp n1p vss sg13_lv_nmos w=12u l=0.13u ng=6 ; NAND2(clkp, en): inverter, PMOS clocks, 34 fF drawn
 xbp1b n1p en vss vss sg13_lv_nmos w=12u l=0.13u ng=6
 xbp1c ckpb clkp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 xbp1d ckpb en vdd vdd sg13_lv_pmos w=1u l=0.13u       ; only holds ckpb high while en = 0
-xbp2n ckp ckpb vss vss sg13_lv_nmos w=10u l=0.13u ng=5 ; a latch's clock devices (24 um), 17 fF drawn
+xbp2n ckp ckpb vss vss sg13_lv_nmos w=10u l=0.13u ng=5 ; a latch's clock devices (24 um), 19-20 fF drawn
 xbp2p ckp ckpb vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9
 xbn1a cknb clkn n1n vss sg13_lv_nmos w=12u l=0.13u ng=6 ; matched to the clkp side
 xbn1b n1n en vss vss sg13_lv_nmos w=12u l=0.13u ng=6

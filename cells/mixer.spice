@@ -34,7 +34,7 @@ xrg3 vb g3 vss rhigh w=1u l=2.9u                       ; 4 kohm
 * conduct. en = 0 clamps vb, and through the 4 kohm the gates, to vss, while the bias branches keep
 * running, so the gates reach their level about 30 ns after en rises.
 * The OTA loop (vfb -> bo -> vu) holds vfb at vcm, so vcm reaches one PMOS gate only (leakage); bench
-* loops gives its margin with en low, and the cell alone reads 71-78 deg with en high.
+* loops gives its margin with en low; the cell alone read 71-78 deg with en high and the 4.2 kohm resistor.
 xien enb en vss vss sg13_lv_nmos w=0.5u l=0.13u        ; en inverter
 xiep enb en vdd vdd sg13_lv_pmos w=1u l=0.13u          ; en inverter
 xmbd ibias ibias vss vss sg13_lv_nmos w=4u l=2u         ; 10 uA diode terminating ib_mx, long L: matching, low DIBL
@@ -50,7 +50,7 @@ xmn4 bo bd vss vss sg13_lv_nmos w=4u l=2u               ; matched to xmn3
 xmk vu bo vss vss sg13_lv_nmos w=20u l=0.5u ng=4        ; sinks the 130 uA at vu = 0.11-0.13 V (triode: bo 0.40-0.49 V)
 xrs vfb vu vss rppd w=1u l=110u                         ; 30 kohm: the 0.30 V shift (x 10 uA)
 xcc bo cz cap_cmim w=18u l=18u                          ; 0.5 pF Miller: dominant pole on bo
-xrz cz vu vss rppd w=1u l=28u                           ; ~7.7 kohm > 1/gm(xmk): LHP zero; 4.4 kohm left 49.6 deg at slow_cold drawn
+xrz cz vu vss rppd w=1u l=28u                           ; 7.3 kohm > 1/gm(xmk): LHP zero below the drawn poles of bo and vu (C39)
 xrep vb vb vu vss sg13_lv_nmos w=40u l=0.13u ng=20      ; 3 uA/um: vb - L1 flattest over the corners
 xmcl vb enb vss vss sg13_lv_nmos w=10u l=0.13u ng=5     ; clamp: vb (and through the 4 kohm the gates) to vss at en = 0
 .ends mixer

@@ -175,9 +175,9 @@ design notes N5). Design runs are `signoff sim` of one bench at one corner.
      - the mixer's gate-bias loop had 43-45 degrees with en low, the calibration state (design
        notes C21)
      - medium
-     - a 4.4 kohm compensating resistor puts the zero in the left half-plane (3.3 kohm left 48.9
-       degrees at slow_cold)
-     - row pm_aux (bench loops, both en states)
+     - a compensating resistor (4.2 kohm, now 7.3 kohm for the drawn core, design notes C39) puts
+       the zero in the left half-plane (3.3 kohm left 48.9 degrees at slow_cold)
+     - row pm_aux (bench loops, en low); en high is on signoff/pending (mixer_bias_loop_en_high)
    * - F9
      - an ideal bench current into the bias cell's NMOS diode left a node with almost no capacitance
        (timestep too small at fast_hot seed 1 of the cal bench)

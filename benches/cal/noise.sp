@@ -71,10 +71,10 @@ vtq0 tq0 0 dc {vdd*bit(code_q, 0)}
 * The paths' noise at the comparator's inputs, from 100 kHz (slower noise acts as offset over the 5 us
 * search) to 10 GHz. The bench sources hold the trim codes (code_i, code_q from the command) and the
 * comparator's pins. gmin and source stepping fail on this circuit (design notes K12), so Newton's
-* first iteration starts from nodesets at the cal transient's final state (given by the command). Only
-* if that fails does the operating point come from ngspice's transient operating point, a 1.5 us run
-* with the sources ramped over 0.5 us, whose end is not yet the DC point. No KLU, because it breaks
-* .noise.
+* first iteration starts from nodesets at the cal transient's final state (given by the command). If
+* that fails, ngspice falls back to its transient operating point, a 1.5 us run with the sources ramped
+* over 0.5 us, whose end is not yet the DC point (design notes K24), so the command then gives no
+* figure. No KLU, because it breaks .noise.
 .option method=gear reltol=1e-4
 .control
 set num_threads=1

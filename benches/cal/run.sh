@@ -66,6 +66,7 @@ deck "$ROOT/benches/cal/noise.sp" "$DIR/noise.sp" "$params
 .include \"$DIR/nodesets.inc\""
 (cd "$DIR" && stdbuf -oL ngspice -b noise.sp > noise.log 2>&1) || die "the noise run failed; see $DIR/noise.log"
 failed "$DIR/noise.log" && die "the noise run failed; see $DIR/noise.log"
+grep -q 'Transient op started' "$DIR/noise.log" && die "the noise run found no DC point from the nodesets; see $DIR/noise.log"
 deck "$ROOT/benches/cal/preamp.sp" "$DIR/preamp.sp" "$params"
 (cd "$DIR" && stdbuf -oL ngspice -b preamp.sp > preamp.log 2>&1) || die "the preamplifier run failed; see $DIR/preamp.log"
 failed "$DIR/preamp.log" && die "the preamplifier run failed; see $DIR/preamp.log"

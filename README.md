@@ -34,7 +34,8 @@ merged netlist of `make extract`) and every other block as its schematic:
 - **CI run R3**: `bash .ci/run` (which calls `make test`) in a clean clone of commit e03a617 with an empty
   HOME, started 2026-12-20 10:50 UTC on an 8-core machine, with up to three design runs beside it.
   It gives the rows whose benches hold no mixer (cnr, im3, offset, the filter loops, the project rows
-  of the baseband and the comparator, lo_margin and the logic).
+  of the baseband and the comparator, and the logic), and lo_margin, whose bench holds the core with the
+  mixer's earlier 4.2 kohm compensating resistor; that row was not run again after the change.
 - **Run S1**: `signoff sim signoff/kalmod.toml power ssb loops -j 8` on the final tree, 2026-12-20 12:42
   UTC. The mixer's compensating resistor changed after R3 (design notes C39), so every row that
   simulates the mixer comes from S1.
@@ -59,7 +60,7 @@ Worst is the worst value over the corners (and seeds) that the row runs.
 | model_gain, aclr_model, flow_setup, flow_hold, flow_drc | | not built | | | pending (third step of the plan) |
 | a3_window_7mhz (project row), A3's window margin at the 7 MHz setting (mV) | ≥ 0 | 9.7 (slow_cold) | typ 25.0, slow_hot 15.7, fast_cold 29.3, fast_hot 25.1 | R3 | met |
 | cmp_threshold (project row), comparator threshold at reltol 1e-3 with 6 ns steps against 1e-5 (mV) | ≤ 0.1 | 0.042 (slow_cold) | typ 0.005 | R3 | met |
-| lo_margin (project row), four 25 % phases from 3.08 GHz | phase_ok = 1 | 1 at every corner | | R3 | met, extracted core |
+| lo_margin (project row), four 25 % phases from 3.08 GHz | phase_ok = 1 | 1 at every corner | | R3 | met, extracted core with the 4.2 kohm resistor |
 | startup_cm (project row), output CM error after a power-up ramp (mV) | ≤ 50 | 12.7 (slow_cold) | typ 9.0 | R3 | met |
 | mixer_vgs_max (project row), largest mixer-device VGS/VGD (V) | ≤ 1.5 | 1.395 (fast_cold) | typ 1.282 | S1 | met, extracted core |
 

@@ -459,14 +459,14 @@ five points across one clock period at both slow corners, on the schematic and t
 and again near the end, so a copy with only the header changed still ran at 1.2 V. Early scratch figures at the
 slow corners were thrown away for this; every figure above comes from `signoff sim`.
 
-**C39. The mixer's gate-bias loop lost 10 deg on the extraction.** Bench loops on the extracted core read 57.3 deg
-at typ and 49.6 deg at slow_cold (pm_aux missed), against 67.4 and 54.8 on the schematic in CI run R2, and the
-first clean-clone run of the extracted core stopped earlier because the bench probed v(xdut.xcore.xmx.vfb),
-which the flat extraction names xmx_vfb. Fix: the probe's flat name, and the compensating resistor from 4.4 to
-7.7 kohm (rppd 16 to 28 um), which moves the left-half-plane zero down to the drawn bo and vu. A scratch run of
-each candidate on the extracted netlist at slow_cold read 57.5 deg with 22 um, 63.2 deg with 28 um, 63.4 deg with a
-0.8 pF Miller capacitor and 73.1 deg with both larger; the resistor alone was taken, because it fits in the drawn
-bias row. loops then reads 63.3 deg (slow_cold), 69.4 (slow_hot), 74.5 (typ, the vcm buffer), 76.5 (fast_cold)
+**C39. The mixer's gate-bias loop lost 10 deg on the extraction.** In CI run R3 bench loops gave no figure,
+because it probed v(xdut.xcore.xmx.vfb), which the flat extraction names xmx_vfb. With the flat name, design runs
+of loops on the extracted core (with the bias cell of X3 in place) read 57.3 deg at typ and 49.6 deg at slow_cold
+(pm_aux missed), against 67.4 and 54.8 on the schematic in CI run R2. Fix: the compensating resistor from 4.2 to
+7.3 kohm at typ (rppd 16 to 28 um, the earlier notes' 4.4 kohm was an estimate), which moves the left-half-plane
+zero down to the drawn poles of bo and vu. A scratch run of each candidate on the extracted netlist at slow_cold
+read 57.5 deg with 22 um, 63.2 deg with 28 um, 63.4 deg with a 22 x 22 um (about 0.7 pF) Miller capacitor and
+73.1 deg with both larger; the resistor alone was taken, because it fits in the drawn bias row. loops then reads 63.3 deg (slow_cold), 69.4 (slow_hot), 74.5 (typ, the vcm buffer), 76.5 (fast_cold)
 and 70.9 (fast_hot) in run S1 (README), DRC and LVS unchanged.
 
 The layout is 62,309 um2 (347.0 x 179.6 um), DRC clean, LVS a match. The LO routes are 138.9 um each: Metal4 97.8,
@@ -661,8 +661,9 @@ at typ and 49 % at slow_cold (155 s and 99 s). Against the old deck loss_db move
 by 0.7 dB, vgs_max_v by 8 mV and the gate levels by 10 mV. Gear with the late clock and KLU alone saved 2 %.
 Open: typ is still over 90 s on a loaded machine.
 
-**N3. ssb's image at typ is set by the mixer's gate bias settling.** vb overshoots by 42 mV 15 ns after en and is
-still 12 mV high when the read starts. Moving the read by 5 ns moves the image between -56.8 and -62.7 dBc, and
+**N3. ssb's image at typ is set by the mixer's gate bias settling.** In design runs on the schematic core with
+the 4.2 kohm zero resistor (before C39), vb overshoots by 42 mV 15 ns after en and is still 12 mV high when the
+read starts; this was not measured again with 7.3 kohm. Moving the read by 5 ns moves the image between -56.8 and -62.7 dBc, and
 the last half period alone reads -72.8 dBc. The figure reads high, on the safe side of the rows. A faster start
 of the gate bias would tighten it and shorten both ssb and power.
 
