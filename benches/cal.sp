@@ -68,7 +68,9 @@ acal [d_clk d_rst d_cs d_comp] [dti7 dti6 dti5 dti4 dti3 dti2 dti1 dti0 dtq7 dtq
 adac [dti7 dti6 dti5 dti4 dti3 dti2 dti1 dti0 dtq7 dtq6 dtq5 dtq4 dtq3 dtq2 dtq1 dtq0
 + d_selq d_swap d_strobe d_en d_meas d_done d_err]
 + [ti7r ti6 ti5 ti4 ti3 ti2 ti1 ti0 tq7r tq6 tq5 tq4 tq3 tq2 tq1 tq0 selq swap strobe en cal_meas cal_done cal_err] dacb
-.model dacb dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=1n t_fall=1n)
+* The bridges switch in 0.1 ns, as the logic's own gates would; 1 ns edges cost 18 % more iterations
+* for the same codes and residuals within 1 uV (design notes K27).
+.model dacb dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=0.1n t_fall=0.1n)
 
 * The reset code 128 holds the two MSBs high during the ramp: they follow the supply, as logic on
 * vdd would, and not the bridge's fixed level.
@@ -83,11 +85,13 @@ vbrk brk 0 pwl(0 0 {1/26e6} 1 r=0)
 rbrk brk 0 1k
 
 * ACCURACY
-* reltol 1e-3 with 6 ns steps decides right with the preamplifier ahead of the latch (bench cmpth).
-* xtrtol = 7 keeps ngspice's usual truncation tolerance, which XSPICE would otherwise cut to 1. Steps
-* of 5 ns made d_cosim report "time reversal" before the edge breakpoints above, and 6 ns steps are
-* used with them. The command repeats a run stopped that way at 3 ns and reltol 5e-4, then 1e-4.
-.option method=gear reltol=1e-3 xtrtol=7 itl4=50
+* Trapezoidal integration at reltol 1e-3 with steps up to 6 ns decides right with the preamplifier
+* ahead of the latch (bench cmpth, at most 0.033 mV from the reference), in 28 % fewer iterations than
+* Gear with 1 ns edges (design notes K27). xtrtol = 7 keeps ngspice's usual truncation tolerance,
+* which XSPICE would otherwise cut to 1. Steps of 5 ns with no breakpoints made d_cosim report "time
+* reversal"; the edge breakpoints above prevent it. The command repeats a run stopped that way at 3 ns
+* and reltol 5e-4, then with Gear at reltol 1e-4.
+.option method=trap reltol=1e-3 xtrtol=7 itl4=50
 
 * Every node voltage is kept, so that the command can hand the final state to the noise deck as
 * its nodesets.

@@ -1,5 +1,6 @@
 kalmod cmpth: the comparator's decision threshold at the cal bench's tolerance (row cmp_threshold)
-* threshold_err_mv = largest |threshold at reltol 1e-3, 6 ns steps - threshold at reltol 1e-5, 50 ps steps|
+* threshold_err_mv = largest |threshold at the cal bench's tolerance (trapezoidal, reltol 1e-3, 6 ns
+* steps) - threshold with Gear at reltol 1e-5 and 50 ps steps|
 .include cells/comparator.spice
 .param tclk=38.462n vcm=0.42 vbig=60m
 
@@ -21,10 +22,10 @@ cqn qn 0 400p
 
 * LOGIC PATTERN
 * As kalmod_cal drives it: the I strobe for one clk_cal cycle, then selq high and strobe low for one
-* cycle, then the Q strobe, with the bridges' 1 ns edges. The transient starts settled (.op), so
+* cycle, then the Q strobe, with the bridges' 0.1 ns edges. The transient starts settled (.op), so
 * the I strobe comes at 2 ns.
-vstb strobe 0 pwl(0 0 2n 0 3n {vdd} {tclk+2n} {vdd} {tclk+3n} 0 {2*tclk+2n} 0 {2*tclk+3n} {vdd})
-vselq selq 0 pwl(0 0 {tclk+2n} 0 {tclk+3n} {vdd})
+vstb strobe 0 pwl(0 0 2n 0 2.1n {vdd} {tclk+2n} {vdd} {tclk+2.1n} 0 {2*tclk+2n} 0 {2*tclk+2.1n} {vdd})
+vselq selq 0 pwl(0 0 {tclk+2n} 0 {tclk+2.1n} {vdd})
 vswap swap 0 0
 xcmp ip in qp qn selq swap strobe out vdd 0 comparator
 
@@ -36,7 +37,7 @@ set num_threads=1
 * BISECTION ON THE Q INPUT
 * Each trial decides I at -60 mV or +60 mV, then Q at x one cycle later. The threshold is the x at
 * which the Q decision flips: first at the cal bench's settings over +/-10 mV, then at the reference
-* within 0.3 mV of that. A bisection that ends at a bracket's end prints no figure.
+* within 0.3 mV of that. The .option line's Gear holds for the operating point and the reference. A bisection that ends at a bracket's end prints no figure.
 setplot const
 let thr = vector(4)
 let ok = 1
@@ -50,12 +51,12 @@ while run lt 4
   alter vip dc = $&vpi
   alter vin dc = $&vni
   if run lt 2
-    option reltol=1e-3
+    option reltol=1e-3 method=trap
     let lo = -0.01
     let hi = 0.01
     let steps = 14
   else
-    option reltol=1e-5
+    option reltol=1e-5 method=gear
     let lo = thr[run - 2] - 0.3e-3
     let hi = thr[run - 2] + 0.3e-3
     let steps = 6

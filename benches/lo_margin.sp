@@ -44,7 +44,8 @@ vdhi dhi shi 10m
 xprlo dlo gpr slo 0 sg13_lv_nmos w=48u l=0.13u ng=24
 xprhi dhi gpr shi 0 sg13_lv_nmos w=48u l=0.13u ng=24
 
-.option method=gear reltol=1e-3
+* KLU: 16 % less time on the extraction at fast_cold, the same figures (design notes N7)
+.option method=gear reltol=1e-3 klu
 .save v(xdut.xmx.g0) v(xdut.xmx.g1) v(xdut.xmx.g2) v(xdut.xmx.g3) i(vdlo) i(vdhi)
 
 .control

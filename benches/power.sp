@@ -1,16 +1,20 @@
 kalmod power: the whole modulator, bench DAC to RF with the LO running (rows power, function_typ, function)
-* power_mw is vdd times the mean supply current over one whole 8.75 MHz tone period (DAC and clock not counted).
+* power_mw is vdd times the mean supply current over the read, half an 8.75 MHz tone period (DAC and
+* clock not counted).
 .include cells/kalmod.spice
 .include benches/lib/dac.sp
 .include benches/lib/kalmod_nodeset.sp
 
 * TONE AND RUN PLAN
-* An 8.75 MHz upper-sideband tone (I = cos, Q = -sin), in band, 20 MHz pole. 1.4 GHz is 160 tone
-* periods, so the wanted (1.40875 GHz), image (1.39125 GHz) and LO bins are exact over one period.
+* An 8.75 MHz upper-sideband tone (I = cos, Q = -sin), in band, 20 MHz pole. The read is half a tone
+* period, 80 LO periods: over it the wanted (1.40875 GHz) and image (1.39125 GHz) bins are orthogonal
+* to each other, to C-IM3 and to the sidebands of every LO harmonic, all an odd number of half bins
+* apart. The LO leakage and the even-order lines are half a bin away and leak into the bins by up to
+* 2/pi of their level (design notes N7).
 * The tone settles with the clock still (long steps) until tlo; with 150 ns the start transient left
 * the image 10 dB high at typ. The clock starts at tlo and en rises 2 ns later, because logen starts
 * only on a running clock; the read starts 30 ns after en, once the mixer's gate bias has settled.
-.param fbb=8.75e6 flo=1.4e9 tlo=400n ten={tlo+2n} tread={ten+30n} tend={tread+1/fbb}
+.param fbb=8.75e6 flo=1.4e9 tlo=400n ten={tlo+2n} tread={ten+30n} tend={tread+0.5/fbb}
 * dac_a is the DAC's peak share of full scale for 0.25 Vrms at the mixer input at typ
 .param dac_a=0.573
 .csparam fbb={fbb} flo={flo} tread={tread} tend={tend} dac_a={dac_a}
@@ -33,10 +37,12 @@ xdaci iinp_i iinn_i ctli ret bench_dac
 xdacq iinp_q iinn_q ctlq ret bench_dac
 
 * CLOCK AND DIGITAL PINS
-* 2.8 GHz differential clock with 20 ps edges from tlo, en from ten; trim codes at mid-scale (128),
-* comparator idle, 20 MHz pole
-vclkp clkp 0 pulse(0 {vdd} {tlo} 20p 20p {0.5/(2*flo)-20p} {1/(2*flo)})
-vclkn clkn 0 pulse({vdd} 0 {tlo} 20p 20p {0.5/(2*flo)-20p} {1/(2*flo)})
+* 2.8 GHz differential clock from tlo, a cosine squared by tanh with the 16 ps 10-90 % edges of a
+* 20 ps ramp and no breakpoint on the run (design notes N7); en from ten; trim codes at mid-scale
+* (128), comparator idle, 20 MHz pole
+.param tck0={tlo + 10p - 0.125/flo}
+bclkp clkp 0 v = {vdd/2}*(1 + tanh(7.8*(time < {tck0} ? -1 : -cos(4*pi*{flo}*(time - {tck0}))))/tanh(7.8))
+bclkn clkn 0 v = {vdd} - v(clkp)
 ven en 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
 vhi hi 0 {vdd}
 vlo lo 0 0
@@ -69,7 +75,7 @@ if ok = 0
 end
 
 * TRANSIENT
-* one whole tone period from tread, sampled every 20 ps
+* half a tone period from tread, sampled every 20 ps
 save v(rfp) v(rfn) v(xdut.cpip) v(xdut.cpin) i(vdd) v(vdd)
 tran 20p $&tend $&tread 1n
 if length(time) < 100
@@ -86,10 +92,8 @@ let w = 2*pi*fbb
 let ain = 2*sqrt(mean(vin*cos(w*tt))^2 + mean(vin*sin(w*tt))^2)
 let wu = 2*pi*(flo + fbb)
 let wl = 2*pi*(flo - fbb)
-let wc = 2*pi*flo
 let au = 2*sqrt(mean(vrf*cos(wu*tt))^2 + mean(vrf*sin(wu*tt))^2)
 let al = 2*sqrt(mean(vrf*cos(wl*tt))^2 + mean(vrf*sin(wl*tt))^2)
-let ac = 2*sqrt(mean(vrf*cos(wc*tt))^2 + mean(vrf*sin(wc*tt))^2)
 let pw = -mean(i(vdd)*v(vdd)) * 1e3
 if au < 1e-6
   echo "power bench: no wanted sideband at the output"
@@ -99,13 +103,11 @@ end
 * FIGURES
 let gain = 20*log10(au/ain)
 let img = 20*log10(al/au)
-let loft = 20*log10(ac/au + 1e-12)
 let vrms = ain/sqrt(2)
 let share = dac_a
 echo "power_mw = $&pw"
 echo "gain_db = $&gain"
 echo "image_dbc = $&img"
-echo "loft_dbc = $&loft"
 echo "vin_vrms = $&vrms"
 echo "dac_share = $&share"
 .endc

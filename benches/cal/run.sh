@@ -38,8 +38,8 @@ iverilog -g2012 -P kalmod_cosim.N_SETTLE=7 -P kalmod_cosim.N_SETTLE_LSB=5 -P kal
 deck "$ROOT/benches/cal.sp" "$DIR/tran.sp"
 # A latch decision can collapse the step at reltol 1e-3 ("Timestep too small", 5 of 100 runs in CI run
 # R2), and a rejected 6 ns step can carry the logic back in time ("time reversal"), so such a run is
-# repeated at 5e-4 with 3 ns steps, and if that fails too at 1e-4 (3 of 100 runs in CI run R4), and
-# tran_retry says how often. Any other failure, or a third one, ends the run.
+# repeated at 5e-4 with 3 ns steps, and if that fails too with Gear at 1e-4 (3 of 100 runs in CI run
+# R4 needed 1e-4), and tran_retry says how often. Any other failure, or a third one, ends the run.
 tran() { (cd "$DIR" && stdbuf -oL ngspice -b tran.sp > tran.log 2>&1) && ! failed "$DIR/tran.log"; }
 retry=0
 while ! tran; do
@@ -50,8 +50,8 @@ while ! tran; do
     1) sed -i -e 's/reltol=1e-3 /reltol=5e-4 /' -e 's/^tran 3n \(\S*\) 0 6n$/tran 3n \1 0 3n/' "$DIR/tran.sp"
        grep -q 'reltol=5e-4 ' "$DIR/tran.sp" || die "no reltol to tighten in $DIR/tran.sp"
        grep -q '^tran 3n \S* 0 3n$' "$DIR/tran.sp" || die "no step to shorten in $DIR/tran.sp" ;;
-    2) sed -i 's/reltol=5e-4 /reltol=1e-4 /' "$DIR/tran.sp"
-       grep -q 'reltol=1e-4 ' "$DIR/tran.sp" || die "no reltol to tighten in $DIR/tran.sp" ;;
+    2) sed -i 's/method=trap reltol=5e-4 /method=gear reltol=1e-4 /' "$DIR/tran.sp"
+       grep -q 'method=gear reltol=1e-4 ' "$DIR/tran.sp" || die "no reltol to tighten in $DIR/tran.sp" ;;
     *) die "the transient failed at reltol 1e-4 too; see $DIR/tran_try$retry.log" ;;
   esac
 done

@@ -136,7 +136,7 @@ SG13G2 kit under $PDK_ROOT, GNU make, bash, python3 and the sign-off command `si
 
 - `make sim` takes CORNER typ, slow or fast (the process with its resistor and capacitor corners: slow
   takes ss with high R and C, fast takes ff with low R and C), TEMP from -40 to 105 C and VDD from 1.08
-  to 1.32 V. It prints power_mw, gain_db, image_dbc, loft_dbc, vin_vrms and dac_share.
+  to 1.32 V. It prints power_mw, gain_db, image_dbc, vin_vrms and dac_share.
 - `make cal SEED=N` runs the cal bench at typ with signoff's mismatch draw N (two samples) and prints
   each residual, the decision noise, the preamplifier's gain, cal_err and tran_retry (1 where a run
   was repeated at reltol 5e-4). The sign-off run's offset row uses seeds 1 to

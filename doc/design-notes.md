@@ -645,6 +645,24 @@ copies of their run folders: trapezoidal integration at 5e-4 passed two of three
 steps all three (residuals of at most 0.26 mV). Fix: the command tries 1e-4 after 5e-4 and
 prints tran_retry = 2 (typ seed 8 through the whole command: tran_retry 2, offset_mv 0.654).
 
+**K27. One cal run cost 93 s alone against the plan's 75 s** (typ seed 1, 13,010 Newton iterations, 77 s of
+its 91 s in loading the devices, most of it in the kit's PSP model). Each clk_cal cycle that holds a strobe
+edge took about 30 time points, 20 of them inside the bridges' 1 ns ramps, and every idle cycle 9. Tried
+on the transient alone in copies of that run folder (iterations; codes 125 and 134 and residuals within
+1 uV of the old deck unless said): 0.1 ns bridge edges, 10,625 (-18 %); 3 ns edges, slower; Gear with
+trtol 12, 11,988, but cmpth read 0.108 mV at slow_cold with 1 ns edges (over the row); abstol 1e-10 with
+vntol 1e-5, 12,497; the logic's outputs 1 ns after the edge, 12,190; trapezoidal integration, 10,278 with
+1 ns edges (Q code 135, one LSB away) and 9,356 with 0.1 ns edges (-28 %); trapezoidal with 0.1 ns edges,
+trtol 12 and 10 ns steps, 7,849 (-40 %). cmpth read at most 0.033 mV for both trapezoidal settings at every
+corner (0.042 with the old ones), yet the last failed in a whole cal row (design run of all 100 runs,
+2026-12-20 14:31 UTC): the codes moved on 17 of 20 seeds at fast_hot, 14 at fast_cold and 12 at slow_hot
+against CI run R3, and fast_hot seed 4 read 2.97 mV (0.79 in R3). cmpth holds its inputs still, so it does
+not see how the path's settling after a code step is integrated; the looser step and tolerance misjudge
+that. Fix: trapezoidal integration with 0.1 ns edges, trtol 7 and 6 ns steps, with cmpth at the same
+settings. With it, twenty fast_cold seeds gave the codes and residuals of R3 (worst offset_mv 0.993
+against 0.993), with no retry, 72 s a run with seven other runs beside it (R4: 124 s); fast_hot and
+slow_hot below. The retry ladder goes to 3 ns and reltol 5e-4, then to Gear at reltol 1e-4.
+
 ## Sign-off runs
 
 **N1. The power bench timed out in run R2a.** Each of its five runs takes 152-291 s alone, but in R2a the machine
@@ -663,9 +681,11 @@ Open: typ is still over 90 s on a loaded machine.
 
 **N3. ssb's image at typ is set by the mixer's gate bias settling.** In design runs on the schematic core with
 the 4.2 kohm zero resistor (before C39), vb overshoots by 42 mV 15 ns after en and is still 12 mV high when the
-read starts; this was not measured again with 7.3 kohm. Moving the read by 5 ns moves the image between -56.8 and -62.7 dBc, and
-the last half period alone reads -72.8 dBc. The figure reads high, on the safe side of the rows. A faster start
-of the gate bias would tighten it and shorten both ssb and power.
+read starts. Moving the read by 5 ns moved the image between -56.8 and -62.7 dBc. On the extraction with the
+7.3 kohm resistor and the clock of N7 (design run S1w, typ, the read extended to two tone periods), vb reaches
+its level 14 ns after en and then only carries the LO ripple; reads of one whole period that start 14 to 70 ns
+after en give -55.7 to -69.3 dBc, and about -57 dBc from 40 ns on. A figure near -55 dBc is good to a few dB
+either way; the rows bound it at -30.
 
 **N4. The new bias cell of X3 made three pm runs fall back to a transient operating point** in CI run R4
 (slow_hot at 7 and 50 MHz, typ at 7 MHz), which signoff noted; the figures were met. The cell was not kept
@@ -682,3 +702,27 @@ R4). Open. The next cuts are in cal: its 100 runs are more than half of the cost
 
 **N6. power at fast_cold took 1090 s in CI run R3** (920 s in R4), near the bench's 20-minute limit of N1, since the
 extracted core is in it. The limit is now 30 minutes; nothing in the bench changed.
+
+**N7. ssb and power read half a tone period, and their clock has no corners.** Design runs of 2026-12-20, at typ on the
+extraction: S0 and S1, the ssb deck of `signoff sim` run by hand with the pulse clock and with the clock
+below; S1w, S1 read over two tone periods and written out; P0 and P1, the same for power, P0 written out;
+s2 and p2, `signoff sim` of the new decks. Each ns of LO running costs
+about 1 s of ssb and 4 s of power on the extraction, and the read was one whole tone period (71 and 114 ns).
+Over half a period (50 and 80 LO periods) the wanted and image bins stay orthogonal to each other, to C-IM3
+and to the sidebands of every LO harmonic, all an odd number of half bins apart; the LO leakage and the
+even-order lines are half a bin away. A least-squares fit that adds those lines was tried and not kept: with
+lines half a bin apart its condition number is about 100, and the start transient and the lines left out
+moved the image by over 20 dB. Half-window phasors against whole-period ones on the same runs: ssb (S1w, typ)
+wanted amplitude within 0.05 %, input within 0.1 %, so loss_db within 0.01 dB; k within 2 %; the image for
+starts from 30 to 70 ns after en -52.6 to -60.3 dBc against -55.7 to -67.8. power (P0, typ, the old deck with
+the whole period written out): gain within 0.01 dB, power_mw within 0.003 mW, the image -46.4, -60.5 and -52.6
+dBc over the first, middle and last half period against -48.9 over the whole. loft_dbc is no longer printed:
+half a bin from the wanted line, its bin holds 2/pi of the wanted. A pulse clock's four corners a period are
+breakpoints, each cutting the step; a cosine squared by tanh with the same 16 ps 10-90 % edges has none:
+ssb 51,595 Newton iterations against 64,472 (-20 %), power 71,075 against 89,289 (-20 %), loss_db 1.419
+against 1.412 dB and gain_db -1.481 against -1.473 dB. Steps bounded to 10 or 15 ps saved nothing more. With
+both, ssb at typ took 88 s and power 372 s with other runs beside them (design runs s2 and p2: loss_db 1.407 dB,
+image -62.0 dBc, k 1.157; gain_db -1.476 dB, image -49.3 dBc, power_mw 28.357), against about 150 and 675 s.
+Of power's 372 s the operating point and the 400 ns with the clock still take 15 s.
+lo_margin with KLU took 58 s against 69 s at fast_cold on the extraction, with the same figures (design
+runs lmk and lmo, `signoff sim` side by side).
