@@ -3,13 +3,14 @@ kalmod design review table
 
 Each finding of the design reviews of the plan is listed with its failing case, its severity, the fix
 or the reason for none, and the test or run that covers it. R1 to R10 come from the review of the
-first plan, R11 to R15 from the review of the plan for the second step of work. S1 to S4 are the cases
+first plan, R11 to R15 from the review of the plan for the second step of work, M1 to M10 from the review
+of the real-number model's plan (doc/model.md) before the model was written. S1 to S4 are the cases
 of the second review of the plan (found by reading the plan and the specification, nothing simulated),
 and F1 on are findings of our own work. Severity is *high* where a limit of the specification fails,
 *medium* where a budget of the plan or a project row fails, and *low* otherwise.
 
-Figures name their run. CI runs R2, R3 and R4 are clean-clone runs of `bash .ci/run` (see the README and
-design notes N5). Design runs are `signoff sim` of one bench at one corner.
+Figures name their run. CI runs R2 to R5 are clean-clone runs of `bash .ci/run` (see the README and
+design notes N5, N8). Design runs are `signoff sim` of one bench at one corner.
 
 .. list-table::
    :header-rows: 1
@@ -78,20 +79,20 @@ design notes N5). Design runs are `signoff sim` of one bench at one corner.
      - the second step's sign-off run at the first cut's rates: about 350 core-minutes before the
        other benches (cal about 130 s a run, the whole modulator about 21 minutes a corner)
      - high
-     - a cal run at reltol 1e-3 (R12) from a power-up ramp, 63-84 s alone (design runs, notes K14) and
-       81-170 s with seven runs sharing the machine (CI run R2); the power bench reads one period
-       of an 8.75 MHz in-band tone with the LO on for about 145 ns; ssb starts its LO later
-     - README records the run's wall time, core-minutes and longest single run: CI run R2 took 263
-       core-minutes and 37.5 minutes on 8 cores; with the extracted core in ssb and power, CI runs
-       R3 and R4 took 317 and 344 core-minutes and 53 and 49 minutes, over the 240 and 30 of the plan
-       (open, design notes N5), after cal (K23), ssb (N2) and the extraction (C32) were made cheaper
+     - a cal run from a power-up ramp with trapezoidal integration and 0.1 ns bridge edges, 47 s alone
+       and about 70 s with seven runs beside it (notes K27); ssb and power read half a tone period
+       with a clock that puts no breakpoint on the run (N7), power about 6 minutes a corner
+     - README records the run's wall time, core-minutes and longest single run: with the extracted
+       core CI runs R3 and R4 took 317 and 344 core-minutes and 53 and 49 minutes; after the cuts of
+       design notes K27 and N7, CI run R5 took 184 core-minutes and 25.4 minutes on 8 cores, within
+       the plan's 240 and 30 (N8)
    * - R12
      - the latch alone moved its threshold by up to +/-30 mV at reltol 1e-3
      - high
      - a two-stage preamplifier (gain 50-137 over the corners, design notes K14) ahead of the latch,
        recovering within one clk_cal cycle
-     - project row cmp_threshold (bench cmpth: threshold at the cal bench's tolerance against reltol
-       1e-5 with 50 ps steps, within 0.1 mV, every corner)
+     - project row cmp_threshold (bench cmpth: threshold at the cal bench's tolerance against Gear at
+       reltol 1e-5 with 50 ps steps, within 0.1 mV, every corner; 0.033 mV worst in CI run R5)
    * - R13
      - the decision noise needs a DC point that the calibration circuit does not have
      - high
@@ -109,8 +110,8 @@ design notes N5). Design runs are `signoff sim` of one bench at one corner.
      - the LO's frequency margin at slow_hot is smaller than extraction will add
      - medium
      - estimated wire loads on logen's internal nets; logen reworked to form its phases from 3.08 GHz
-     - project row lo_margin (bench lo_margin) at every corner on the extraction (met in CI runs R3
-       and R4; design notes C35 to C37)
+     - project row lo_margin (bench lo_margin) at every corner on the extraction (met in CI runs R3,
+       R4 and R5, the last with the 7.3 kohm mixer resistor; design notes C35 to C37)
    * - S1
      - the offset row could not see comparator or filter noise at the decision instant
      - high
@@ -233,3 +234,69 @@ design notes N5). Design runs are `signoff sim` of one bench at one corner.
      - medium
      - Newton from nodesets at the cal transient's final state; the noise reads up to 7 % higher
      - row offset at every corner and seed (noise_mv_rms)
+   * - M1
+     - the mixer's load couples I and Q, so a real first-order pole per path misses the sidebands: at
+       8.75 MHz with the 20 MHz pole the upper sideband lies 0.18 dB (typ) and 0.30 dB (slow_hot)
+       under the I-only response (reviewer's scratch run pathfit, quadrature .ac with the port
+       equivalent)
+     - high
+     - the model's pole takes I and Q together, with R, C per setting and k from the core transient
+     - open: row model_gain at every corner, once the model bench is built
+   * - M2
+     - a fit of a real pole, a complex pair and the pole from 100 kHz to 200 MHz misses 8.75 MHz by
+       0.46 dB (typ) and 0.75 to 3.3 dB (slow_hot): the path's phase passes -360 degrees by 50 MHz
+     - high
+     - a magnitude fit up to 30 MHz (0.01 dB at typ, 0.02 dB at slow_hot in the reviewer's fit), and no
+       figure when the fit misses the sweep by more than 0.05 dB at the tone
+     - open: the model bench's fit check at every corner
+   * - M3
+     - the planted trim fault as first planned (a replica of half the length) doubles the LSB instead
+       of halving it, so the range case still calibrates and the fault goes uncaught
+     - high
+     - the replica at twice its length: the LSB halves and the trim spans about +/-44 mV
+     - open: the [[fault]] on row model_range, once built
+   * - M4
+     - the model bench with a transistor reference and block runs costs 40 to 62 core-minutes, and a
+       fault on a model row would rerun all of it: 310 to 354 core-minutes against 280
+     - high
+     - the range row on its own short bench (no transistor transient), the fault aimed there, and the
+       reference read for gain only over a short window
+     - open: the run cost of the run that makes the datasheet
+   * - M5
+     - a memoryless third-order term from a .dc sweep predicts IM3 of -51.1 to -64.7 dBc at slow_hot
+       against -57.1 dBc from the im3 transient, so aclr_dbc would be uncertain by about 7 dB
+     - medium
+     - the term from a short two-tone transient at in-band tones
+     - open: aclr_dbc in the model bench
+   * - M6
+     - the long records' offset spreads had no block run behind them, and the comparator's offset was
+       all after the swap (0.59 mV of it stays after the swap, design notes K10)
+     - medium
+     - mismatch samples of the path at code 128 and of the comparator's threshold normal and swapped in
+       make model-cal
+     - open: make model-cal
+   * - M7
+     - the trim as a static voltage at the mixer input loses the path's settling, so N_SETTLE would
+       have no effect in the model
+     - medium
+     - the trim as a current at the TIA input through the path model
+     - open: the model's calibration against the cal bench
+   * - M8
+     - with a path offset of 75 mV any comparator offset above 9.6 mV fails the range case with no
+       fault (trim span -90.0 / +88.6 mV at typ, -86.0 / +84.6 mV at slow_cold, mixer off, reviewer's
+       scratch run trimlsb)
+     - low
+     - the case as the budget splits it, path +/-52 mV and comparator +/-23 mV in all four sign pairs;
+       the trim's .dc with the mixer off
+     - open: row model_range
+   * - M9
+     - the preamplifier's noise alone leaves out about half of the decision noise (design notes K20)
+     - low
+     - .noise of the paths and the preamplifier at code 128
+     - open: the model bench's comparator parameters
+   * - M10
+     - IM3 with the running mixer on the extracted whole path needs about 70 minutes for 4 and 5 MHz
+       tones, not 20
+     - low
+     - 8 and 10 MHz tones (0.5 us common period)
+     - open: the recorded long run

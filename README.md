@@ -28,71 +28,64 @@ lo_mixer, the LO generator with the mixer, is drawn by layout/lo_mixer.tcl.
 
 ## Results
 
-The figures come from two runs, both on transistors with lo_mixer simulated as its extraction (the
-merged netlist of `make extract`) and every other block as its schematic:
+Every figure comes from **CI run R5**: `bash .ci/run` (which calls `make test`) in a clean clone of
+commit 00b5f85 with an empty HOME, started 2026-12-20 14:56 UTC on an 8-core machine with nothing beside
+it. lo_mixer is simulated as its extraction (the merged netlist of `make extract`) and every other block
+as its schematic. Worst is the worst value over the corners (and seeds) that the row runs.
 
-- **CI run R3**: `bash .ci/run` (which calls `make test`) in a clean clone of commit e03a617 with an empty
-  HOME, started 2026-12-20 10:50 UTC on an 8-core machine, with up to three design runs beside it.
-  It gives the rows whose benches hold no mixer (cnr, im3, offset, the filter loops, the project rows
-  of the baseband and the comparator, and the logic), and lo_margin, whose bench holds the core with the
-  mixer's earlier 4.2 kohm compensating resistor; that row was not run again after the change.
-- **Run S1**: `signoff sim signoff/kalmod.toml power ssb loops -j 8` on the final tree, 2026-12-20 12:42
-  UTC. The mixer's compensating resistor changed after R3 (design notes C39), so every row that
-  simulates the mixer comes from S1.
-
-Worst is the worst value over the corners (and seeds) that the row runs.
-
-| row | limit | worst (corner) | other corners | run | status |
-|---|---|---|---|---|---|
-| cnr_48m, CNR at 48 MHz, 20 MHz pole (dBc/Hz) | ≤ −153 | −160.8 (fast_hot) | typ −163.9, slow_cold −166.5, slow_hot −164.8, fast_cold −162.8 | R3 | met; stretch −158 met too |
-| sideband_loss, 14 MHz, mixer input to RF (dB) | ≤ 3, typ | 1.41 (typ) | | S1 | met, extracted core |
-| image, same run (dBc) | ≤ −30 | −48.8 (slow_hot) | typ −58.7, slow_cold −70.8, fast_cold −64.4, fast_hot −64.2 | S1 | met, extracted core |
-| image_mismatch, 10 seeds at typ (dBc) | ≤ −30 | −39.2 (seed 9) | −60.4 to −39.4 for the other nine | S1 | met, extracted core |
-| im3, 4 + 5 MHz, 0.2 V peak each, 50 MHz pole (dBc) | ≤ −55 | −57.1 (slow_hot) | typ −65.5, slow_cold −60.4, fast_cold −70.1, fast_hot −66.9 | R3 | met |
-| offset, after calibration with the decision noise, 20 seeds (mV) | ≤ 2.5 | 1.31 (fast_hot, seed 9) | typ 1.04, slow_cold 1.12, slow_hot 1.26, fast_cold 0.99; cal_err 0 on all 100 runs | R3 | met |
-| pm_filter, 7 / 20 / 50 MHz (deg) | ≥ 50 | 71.7 (slow_hot, 50 MHz) | typ 73.2 | R3 | met |
-| pm_cmfb, 7 / 20 / 50 MHz (deg) | ≥ 50 | 53.9 (fast_cold, 50 MHz) | typ 58.0 | R3 | met |
-| pm_aux, vcm buffer, trim DAC and mixer bias loops (deg) | ≥ 50 | 63.3 (slow_cold, mixer bias loop) | typ 74.5, slow_hot 69.4, fast_cold 76.5, fast_hot 70.9 | S1 | met, extracted core |
-| power, LO on, 0.25 Vrms 8.75 MHz tone (mW) | ≤ 30, typ | 28.3 (typ) | slow_cold 20.3, slow_hot 21.0, fast_cold 36.2, fast_hot 36.8 (not bound) | S1 | met, extracted core |
-| function_typ, whole modulator's wanted sideband against the mixer input (dB) | ≥ −3, typ | −1.47 (typ) | slow_cold −1.67, slow_hot −2.39, fast_cold −1.20, fast_hot −1.43 (not bound) | S1 | met, extracted core |
-| function, whole modulator's image against the wanted sideband (dBc) | ≤ −30 | −49.9 (slow_hot) | typ −50.0, slow_cold −56.6, fast_cold −58.1, fast_hot −55.6 | S1 | met, extracted core |
-| logic_bench, failures of the logic's bench | 0 | 0 | | R3 | met |
-| model_gain, aclr_model, flow_setup, flow_hold, flow_drc | | not built | | | pending (third step of the plan) |
-| a3_window_7mhz (project row), A3's window margin at the 7 MHz setting (mV) | ≥ 0 | 9.7 (slow_cold) | typ 25.0, slow_hot 15.7, fast_cold 29.3, fast_hot 25.1 | R3 | met |
-| cmp_threshold (project row), comparator threshold at reltol 1e-3 with 6 ns steps against 1e-5 (mV) | ≤ 0.1 | 0.042 (slow_cold) | typ 0.005 | R3 | met |
-| lo_margin (project row), four 25 % phases from 3.08 GHz | phase_ok = 1 | 1 at every corner | | R3 | met, extracted core with the 4.2 kohm resistor |
-| startup_cm (project row), output CM error after a power-up ramp (mV) | ≤ 50 | 12.7 (slow_cold) | typ 9.0 | R3 | met |
-| mixer_vgs_max (project row), largest mixer-device VGS/VGD (V) | ≤ 1.5 | 1.395 (fast_cold) | typ 1.282 | S1 | met, extracted core |
+| row | limit | worst (corner) | other corners | status |
+|---|---|---|---|---|
+| cnr_48m, CNR at 48 MHz, 20 MHz pole (dBc/Hz) | ≤ −153 | −160.8 (fast_hot) | typ −163.9, slow_cold −166.5, slow_hot −164.8, fast_cold −162.8 | met; stretch −158 met too |
+| sideband_loss, 14 MHz, mixer input to RF (dB) | ≤ 3, typ | 1.41 (typ) | | met, extracted core |
+| image, same run (dBc) | ≤ −30 | −40.7 (slow_hot) | typ −62.0, slow_cold −44.1, fast_cold −59.0, fast_hot −70.3 | met, extracted core |
+| image_mismatch, 10 seeds at typ (dBc) | ≤ −30 | −38.9 (seed 9) | −52.9 to −39.3 for the other nine | met, extracted core |
+| im3, 4 + 5 MHz, 0.2 V peak each, 50 MHz pole (dBc) | ≤ −55 | −57.1 (slow_hot) | typ −65.5, slow_cold −60.4, fast_cold −70.1, fast_hot −66.9 | met |
+| offset, after calibration with the decision noise, 20 seeds (mV) | ≤ 2.5 | 1.31 (fast_hot, seed 9) | typ 1.04, slow_cold 1.12, slow_hot 1.26, fast_cold 0.99; cal_err 0 on all 100 runs | met |
+| pm_filter, 7 / 20 / 50 MHz (deg) | ≥ 50 | 71.7 (slow_hot, 50 MHz) | typ 73.2 | met |
+| pm_cmfb, 7 / 20 / 50 MHz (deg) | ≥ 50 | 53.9 (fast_cold, 50 MHz) | typ 58.0 | met |
+| pm_aux, vcm buffer, trim DAC and mixer bias loops (deg) | ≥ 50 | 63.3 (slow_cold, mixer bias loop) | typ 74.5, slow_hot 69.4, fast_cold 76.5, fast_hot 70.9 | met, extracted core |
+| power, LO on, 0.25 Vrms 8.75 MHz tone (mW) | ≤ 30, typ | 28.4 (typ) | slow_cold 20.3, slow_hot 21.1, fast_cold 36.0, fast_hot 36.6 (not bound) | met, extracted core |
+| function_typ, whole modulator's wanted sideband against the mixer input (dB) | ≥ −3, typ | −1.48 (typ) | slow_cold −1.67, slow_hot −2.37, fast_cold −1.20, fast_hot −1.44 (not bound) | met, extracted core |
+| function, whole modulator's image against the wanted sideband (dBc) | ≤ −30 | −41.6 (slow_hot) | typ −49.3, slow_cold −43.8, fast_cold −55.3, fast_hot −51.4 | met, extracted core |
+| logic_bench, failures of the logic's bench | 0 | 0 | | met |
+| model_gain, aclr_model, flow_setup, flow_hold, flow_drc | | not built | | pending (third step of the plan) |
+| a3_window_7mhz (project row), A3's window margin at the 7 MHz setting (mV) | ≥ 0 | 9.7 (slow_cold) | typ 25.0, slow_hot 15.7, fast_cold 29.3, fast_hot 25.1 | met |
+| cmp_threshold (project row), comparator threshold at the cal bench's tolerance against a tight reference (mV) | ≤ 0.1 | 0.033 (fast_hot) | typ 0.023, slow_cold 0.014, slow_hot 0.014, fast_cold 0.005 | met |
+| lo_margin (project row), four 25 % phases from 3.08 GHz | phase_ok = 1 | 1 at every corner | | met, extracted core |
+| startup_cm (project row), output CM error after a power-up ramp (mV) | ≤ 50 | 12.7 (slow_cold) | typ 9.0 | met |
+| mixer_vgs_max (project row), largest mixer-device VGS/VGD (V) | ≤ 1.5 | 1.396 (fast_cold) | typ 1.283 | met, extracted core |
 
 The drawn core, lo_mixer, is 62,309 um2 (347.0 x 179.6 um; doc/lo_mixer_layout.png). Its own sign-off run
-(signoff/lo_mixer.toml, in R3 and R4) passes DRC with no error, LVS (a match of the merged extraction and
-of Magic's own), the pex check and sideband_loss, and its planted layout fault is caught by LVS: SIGNOFF
-PASS. signoff labels the modulator's rows "on the schematic" because the blocks around the core are
-schematics.
+(signoff/lo_mixer.toml, in R5) passes DRC with no error, LVS (a match of the merged extraction and of
+Magic's own), the pex check and sideband_loss, and its planted layout fault is caught by LVS: SIGNOFF
+PASS. The modulator's run ends SIGNOFF OPEN, with only the rows of the model and the flow open. signoff
+labels the modulator's rows "on the schematic" because the blocks around the core are schematics.
 
-The whole modulator at typ (bench power, run S1) takes the 8.75 MHz bench DAC tone at 57.3 % of full
-scale to the mixer input and to the upper sideband at 1.40875 GHz, with the LO from the 2.8 GHz clock:
-wanted sideband −1.47 dB against the mixer input, image −50.0 dBc, LO feedthrough −52.3 dBc with the trim
-codes at mid-scale.
+ssb and power read half a tone period (design notes N7). At slow_hot that read takes in more of the
+core's start than a whole period did, so the image there reads −40.7 dBc (ssb) and −41.6 dBc (function)
+against −48.8 and −49.9 over a whole period in run S1 of the previous README; the figures read high.
 
-The calibration (bench cal, run R3) starts from a supply and bias ramp, releases rst_n at 0.8 us and
-reads the residual in the cal_meas window. Its decision noise is 0.20 mV rms (cold corners) to 0.32 mV
-rms (slow_hot), and offset_mv adds 3 sigma / sqrt(2) of it to the residual. Five of the 100 runs were
-repeated at reltol 5e-4 after "timestep too small" at 1e-3; the bench now tries 1e-4 after that
-(design notes K22, K23).
+The whole modulator at typ (bench power) takes the 8.75 MHz bench DAC tone at 57.3 % of full scale to
+the mixer input and to the upper sideband at 1.40875 GHz, with the LO from the 2.8 GHz clock: wanted
+sideband −1.48 dB against the mixer input and image −49.3 dBc, with the trim codes at mid-scale.
+
+The calibration (bench cal) starts from a supply and bias ramp, releases rst_n at 0.8 us and reads the
+residual in the cal_meas window. Its decision noise is 0.20 to 0.32 mV rms over the corners, and
+offset_mv adds 3 sigma / sqrt(2) of it to the residual. Two of the 100 runs (slow_cold seeds 4 and 20)
+were repeated at reltol 5e-4 after "timestep too small" (design notes K22, K27).
 
 ### Run cost
 
-The sign-off run is over its budget of 240 core-minutes and 30 minutes on 8 cores (design notes N5):
-
-| run | core-minutes (user + system of `bash .ci/run`) | wall time | longest single run |
+| run | core-minutes (user + system of `bash .ci/run`) | wall time of `make test` | longest single run |
 |---|---|---|---|
 | CI run R3 (e03a617, design runs beside it) | 317 | 52.6 min | power at fast_cold, 1090 s |
 | CI run R4 (11c1d67, nothing beside it) | 344 | 49.0 min | power at fast_cold, 920 s |
+| CI run R5 (00b5f85, nothing beside it) | 184 | 25.4 min | power at fast_cold, 439 s |
 
-R4 carried a bias cell that was then taken back (design notes X3), and its cal runs needed eight retries
-where R3's needed five. In R4 the cal bench took 192 of the summed run minutes, power 59, ssb 49 and pm
-13.
+R5 is within the budget of 240 core-minutes and 30 minutes on 8 cores. By bench, the sum of its run
+times is cal 116 minutes (100 runs, 137 s the longest), power 27 (5), ssb 22 (15), lo_margin 5, cmpth 4,
+pm 4, im3 3 and the rest 4; lo_mixer's own run took 3.4 minutes beside the modulator's. The cuts are in
+design notes K27 (cal) and N7 (ssb, power, lo_margin).
 
 ## Pins
 
@@ -124,7 +117,7 @@ The machine needs ngspice 45, Icarus Verilog, Yosys with read_slang, Magic, Netg
 SG13G2 kit under $PDK_ROOT, GNU make, bash, python3 and the sign-off command `signoff` (see below).
 `.ci/run` installs the Debian packages and checks the rest.
 
-    make sim CORNER=typ TEMP=27 VDD=1.2    # the whole modulator on transistors (about 10 minutes)
+    make sim CORNER=typ TEMP=27 VDD=1.2    # the whole modulator on transistors (about 6 minutes)
     make test                              # input cases, the drawing, every sign-off run, then signoff/pending
 
 ## Commands of the specification
@@ -137,10 +130,13 @@ SG13G2 kit under $PDK_ROOT, GNU make, bash, python3 and the sign-off command `si
 - `make sim` takes CORNER typ, slow or fast (the process with its resistor and capacitor corners: slow
   takes ss with high R and C, fast takes ff with low R and C), TEMP from -40 to 105 C and VDD from 1.08
   to 1.32 V. It prints power_mw, gain_db, image_dbc, vin_vrms and dac_share.
-- `make cal SEED=N` runs the cal bench at typ with signoff's mismatch draw N (two samples) and prints
-  each residual, the decision noise, the preamplifier's gain, cal_err and tran_retry (1 where a run
-  was repeated at reltol 5e-4). The sign-off run's offset row uses seeds 1 to
-  20 at every corner.
+- `make cal SEED=N` runs the cal bench at typ with signoff's mismatch draw N (two samples) and ends in
+  a table: for each draw and path the final code, the residual, the decision noise, the offset figure
+  (|residual| + 3 sigma / sqrt(2)), cal_err, the search's time from rst_n to cal_done and the retries
+  (1 where a run was repeated at reltol 5e-4). The sign-off run's offset row uses seeds 1 to 20 at every
+  corner.
+- `make plots` remakes the datasheet's plots in doc/plots from runs at typ under build/plots (the filter
+  response at each pole setting, make sim's output spectrum and one calibration).
 - `make layout` draws lo_mixer into build/layout and runs the kit's DRC through signoff; `make pex` writes
   the C-only extraction to build/extracted, merges its parallel fingers into build/extracted/
   lo_mixer_merged.spice (layout/lo_mixer_merge.py; `make extract` does these two steps alone) and runs
@@ -164,5 +160,6 @@ and corner, and every part of the specification not built yet. CI prints it.
 
 - doc/design-notes.md holds each design failure met on the way, with its cause and fix, and each
   attempt at a missed row.
+- doc/model.md is the plan of the real-number model, as reviewed.
 - doc/design_review.rst is the review table: each design-review finding with the test or run that
   covers it.

@@ -698,7 +698,7 @@ core-minutes and 49.0 minutes, the longest single run power at fast_cold, 920 s.
 in R4 is cal 192 minutes (100 runs, 251 s the longest), power 59 (5), ssb 49 (15), pm 13 (15), lo_margin 7,
 cmpth 5, im3 3, loops 2 and the rest 3. The extracted core costs power and ssb about a fifth more than the
 schematic did, and the cal runs cost more in a full run than alone (75-90 s alone, about 115 s on average in
-R4). Open. The next cuts are in cal: its 100 runs are more than half of the cost.
+R4). Closed by K27 and N7: see N8.
 
 **N6. power at fast_cold took 1090 s in CI run R3** (920 s in R4), near the bench's 20-minute limit of N1, since the
 extracted core is in it. The limit is now 30 minutes; nothing in the bench changed.
@@ -726,3 +726,23 @@ image -62.0 dBc, k 1.157; gain_db -1.476 dB, image -49.3 dBc, power_mw 28.357), 
 Of power's 372 s the operating point and the 400 ns with the clock still take 15 s.
 lo_margin with KLU took 58 s against 69 s at fast_cold on the extraction, with the same figures (design
 runs lmk and lmo, `signoff sim` side by side).
+
+**N8. The sign-off run within its budget.** CI run R5 (`bash .ci/run` in a clean clone of 00b5f85,
+2026-12-20 14:56 UTC, nothing beside it): 184 core-minutes (user and system time of the whole script) and
+25.4 minutes for `make test`, against 240 and 30. Sum of run times: cal 116 minutes (100 runs, 137 s the
+longest, two retries), power 27 (439 s at fast_cold, the longest run), ssb 22, lo_margin 5, cmpth 4, pm 4,
+im3 3, the rest 4. The power runs started 16.4 minutes into the modulator's run, once the cal runs had
+all started, and the last of them ended 7.3 minutes later; the faults took 58 s after that. With eight
+runs at once a cal run takes about 1.5 times as long as alone (70 s against 47 s at typ).
+
+## Real-number model
+
+**E1. The model's first plan missed the transistors' gain in its pole and its fit.** The review of the plan
+(design review M1, M2; the reviewer's scratch bench pathfit, both paths with the mixer port equivalent at
+k = 1.157, 20 MHz pole, typ and slow_hot) showed that the mixer's load couples I and Q, so the pole is a
+complex filter: at 8.75 MHz the upper sideband lies 0.30 dB under the I-only response and 0.64 dB under
+the lower sideband at slow_hot. The path's phase also passes -360 degrees by 50 MHz, so a real pole, a
+complex pair and the pole fitted from 100 kHz to 200 MHz miss 8.75 MHz by 0.46 dB at typ and 0.75 to
+3.3 dB at slow_hot. Fix in the plan: the loaded pole takes I and Q together with k from the core's
+transient, and the fit takes the magnitude up to 30 MHz, which held within 0.03 dB at both corners in the
+reviewer's fit.
