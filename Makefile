@@ -7,6 +7,7 @@
 #   make pex                                                    LVS and the C-only extraction of lo_mixer
 #   make extract                                                the extraction only, fingers merged (after make layout)
 #   make model                                                  not built yet (exit non-zero)
+#   make plots                                                  the datasheet's plots (doc/plots) from runs at typ
 SHELL   := /bin/bash
 CONFIG  := signoff/kalmod.toml
 CORNER  ?= typ
@@ -15,7 +16,7 @@ VDD     ?= 1.2
 SEED    ?= 1
 JOBS    ?= $(shell nproc)
 
-.PHONY: sim cal logic test cases signoff pending layout pex model clean draw extract
+.PHONY: sim cal logic test cases signoff pending layout pex model clean draw extract plots
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Inputs are checked when make reads this file, before any run starts or any folder is emptied, so
@@ -47,8 +48,10 @@ sim:
 	   --out build/sim/$(CORNER)_$(TEMP)_$(VDD) -j 1
 
 cal:
-	@signoff sim $(CONFIG) cal --corner typ --samples 2 --seed $(SEED) \
-	   --out build/cal_seed_$(SEED) -j 2
+	@rc=0; signoff sim $(CONFIG) cal --corner typ --samples 2 --seed $(SEED) \
+	   --out build/cal_seed_$(SEED) -j 2 || rc=1; \
+	 echo; echo "calibration, mismatch seed $(SEED), typ, two draws"; \
+	 python3 scripts/cal_table.py build/cal_seed_$(SEED) || rc=1; exit $$rc
 
 logic:
 	@bash tb/run_logic.sh
@@ -67,6 +70,16 @@ test:
 	 signoff run $(CONFIG) -j $(JOBS) || rc=1; \
 	 wait $$core || rc=1; cat build/lo_mixer_signoff.log; \
 	 $(MAKE) -s pending; exit $$rc
+
+# The datasheet's plots: the filter response at each pole setting, make sim's output spectrum and a
+# calibration, each from its own run folder under build/plots.
+plots:
+	@mkdir -p doc/plots; rc=0; \
+	 signoff sim $(CONFIG) response --corner typ --at pole_mhz=7,20,50 --out build/plots/response -j 3 || rc=1; \
+	 signoff sim $(CONFIG) power --corner typ --out build/plots/power -j 1 & power=$$!; \
+	 signoff sim $(CONFIG) cal --corner typ --samples 2 --seed 1 --out build/plots/cal -j 2 || rc=1; \
+	 wait $$power || rc=1; \
+	 [ $$rc -eq 0 ] && python3 scripts/plots.py build/plots doc/plots
 
 signoff:
 	@signoff run $(CONFIG) -j $(JOBS)

@@ -155,6 +155,15 @@ if t_m1 gt 0 and t_m2 gt t_m1 + 100n and t_done gt 0
   echo "offset_i_mv = $&offset_i_mv"
   echo "offset_q_mv = $&offset_q_mv"
 end
+
+* TRACE
+* The paths' differential voltage and both codes at every time point, for the datasheet's plot
+let vdi_t = v(cpip) - v(cpin)
+let vdq_t = v(cpqp) - v(cpqn)
+let code_i_t = 128*(v(ti7) gt vh) + 64*(v(ti6) gt vh) + 32*(v(ti5) gt vh) + 16*(v(ti4) gt vh) + 8*(v(ti3) gt vh) + 4*(v(ti2) gt vh) + 2*(v(ti1) gt vh) + (v(ti0) gt vh)
+let code_q_t = 128*(v(tq7) gt vh) + 64*(v(tq6) gt vh) + 32*(v(tq5) gt vh) + 16*(v(tq4) gt vh) + 8*(v(tq3) gt vh) + 4*(v(tq2) gt vh) + 2*(v(tq1) gt vh) + (v(tq0) gt vh)
+set wr_singlescale
+wrdata cal_trace.txt vdi_t vdq_t code_i_t code_q_t
 write state.raw
 .endc
 .end

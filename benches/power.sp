@@ -95,6 +95,8 @@ let wl = 2*pi*(flo - fbb)
 let au = 2*sqrt(mean(vrf*cos(wu*tt))^2 + mean(vrf*sin(wu*tt))^2)
 let al = 2*sqrt(mean(vrf*cos(wl*tt))^2 + mean(vrf*sin(wl*tt))^2)
 let pw = -mean(i(vdd)*v(vdd)) * 1e3
+set wr_singlescale
+wrdata power_rf.txt vrf vin
 if au < 1e-6
   echo "power bench: no wanted sideband at the output"
   quit 1

@@ -123,7 +123,7 @@ def sigma(folder, path):
 
 
 def figures(tran, folder):
-    found = read(tran, ["cal_err", "offset_i_mv", "offset_q_mv"])
+    found = read(tran, ["cal_err", "offset_i_mv", "offset_q_mv", "code_i", "code_q", "cal_time_us"])
     if found["cal_err"] != 0:
         raise Missing(f"{tran}: cal_err = {found['cal_err']:g}: a search pass ended at a range end")
     noise, gain = {}, {}
@@ -135,7 +135,8 @@ def figures(tran, folder):
     return [("cal_err", 0), ("offset_i_mv", found["offset_i_mv"]), ("offset_q_mv", found["offset_q_mv"]),
             ("preamp_gain_i", gain["i"]), ("preamp_gain_q", gain["q"]),
             ("noise_i_mv_rms", noise["i"]), ("noise_q_mv_rms", noise["q"]),
-            ("noise_mv_rms", max(noise.values())), ("offset_mv", offset)]
+            ("noise_mv_rms", max(noise.values())), ("offset_mv", offset),
+            ("code_i", found["code_i"]), ("code_q", found["code_q"]), ("cal_time_us", found["cal_time_us"])]
 
 
 def main(args):
