@@ -77,7 +77,7 @@ plots:
 	@mkdir -p doc/plots; rc=0; \
 	 signoff sim $(CONFIG) response --corner typ --at pole_mhz=7,20,50 --out build/plots/response -j 3 || rc=1; \
 	 signoff sim $(CONFIG) power --corner typ --out build/plots/power -j 1 & power=$$!; \
-	 signoff sim $(CONFIG) cal --corner typ --samples 2 --seed 1 --out build/plots/cal -j 2 || rc=1; \
+	 signoff sim $(CONFIG) cal --corner typ --samples 2 --seed 7 --out build/plots/cal -j 2 || rc=1; \
 	 wait $$power || rc=1; \
 	 [ $$rc -eq 0 ] && python3 scripts/plots.py build/plots doc/plots
 
