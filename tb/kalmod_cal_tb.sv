@@ -1,14 +1,4 @@
-// kalmod_cal_tb: the calibration logic's own bench (row logic_bench, figure logic.failures).
-// A behavioural chain stands in for the analog loop:
-//   vout_x(code) = vpath_x + lsb * (code - 128)          (path offset + trim DAC, mV at the mixer input)
-//   comp         = (+/-vout_sel + vcmp > 0) on strobe's rising edge, held   (comparator with offset)
-// It sweeps path offsets and comparator offsets to +/-75 mV, drives both range ends (cal_err),
-// restarts with cal_start and reset, and checks
-//   - the residual in the cal_meas window is within one final LSB and centred (zero mean) over each ramp;
-//   - the end sequence: final codes loaded, en low for N_END cycles, cal_meas for N_MEAS cycles, then en
-//     and cal_done together; en low throughout the calibration;
-//   - each strobe comes N_SETTLE cycles or more after the last code change, with selq and swap steady.
-// Each failure prints one line; the last line is "failures = N".
+// Self-checking testbench of kalmod_cal around a behavioural path, trim DAC and comparator.
 `timescale 1ns / 1ps
 module kalmod_cal_tb;
 

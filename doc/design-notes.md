@@ -735,6 +735,39 @@ im3 3, the rest 4. The power runs started 16.4 minutes into the modulator's run,
 all started, and the last of them ended 7.3 minutes later; the faults took 58 s after that. With eight
 runs at once a cal run takes about 1.5 times as long as alone (70 s against 47 s at typ).
 
+## Calibration logic: flow and reset test
+
+Design runs of 2026-12-20 afternoon, the flow alone on one thread (flow/run.sh, folders under
+build/helperF).
+
+**G1. The logic's flow ran too long.** In the first run the detailed router took 192 s of CPU on 545
+instances and still had 139 violations after its first pass; that run used 35 % utilisation, a density
+of 0.6 and ABC's speed script, and the flow took 330 s before DRC (run flow1). Cause: a dense block with
+more gates than the function needs. Fix: ABC_AREA = 1 (303 multi-input gates instead of 386),
+utilisation 30 % and density 0.5; the router then needed 97 s.
+
+**G2. The clock root broke the fanout limit.** With CTS_BUF_DISTANCE = 100 the root buffer drove all 16
+leaf buffers, against Liberty's limit of 8, and STA reported -8 at the slow corner. At 50 um the tree
+has 27 buffers and no violation remains (run flow2).
+
+**G3. OpenSTA's slack came back in seconds.** sta::worst_slack_cmd returns SI units, so the first
+script printed a slack of 0.0000 ns (run flow1). The script converts it with sta::format_time.
+
+**G4. The clock tree's dummy loads have no parasitics.** CTS adds clkload cells that drive nothing, so
+OpenSTA reports 8 unannotated drivers. The script's parasitics check allows only those.
+
+**G5. rst_n through a two-flop synchroniser.** kalmod_logic, the placed top, releases the state
+register through two flops, so that a release near a clk_cal edge cannot bring it out of reset on two
+different edges; the reset test (tb/kalmod_reset_tb.sv) releases rst_n between edges with every input
+at 0, 1 and x beforehand. The cal bench's d_cosim wrapper runs kalmod_cal without the synchroniser, so
+its search starts two clk_cal cycles earlier than the placed top's; the residual does not depend on
+that, and the bench was not changed.
+
+The final flow (run flow2): setup slack 14.156 ns (slow corner; 14.748 fast), hold slack 0.120 ns
+(fast; 0.354 slow), no router violation, no DRC error with the kit's main KLayout deck, 242 s of user
+time. The kit's extra-rules deck, run once by hand on that GDS, also found no error (102 s); it is left
+out of the bench for its time. Timing uses the flow's one RC extraction at both corners.
+
 ## Real-number model
 
 **E1. The model's first plan missed the transistors' gain in its pole and its fit.** The review of the plan
