@@ -2,6 +2,7 @@
 #   make sim CORNER=typ|slow|fast TEMP=-40..105 VDD=1.08..1.32   whole modulator (bench power)
 #   make cal SEED=N                                             calibration, mismatch draw N (2 samples)
 #   make logic                                                  the calibration logic's own bench
+#   make flow                                                   the logic through the stock OpenROAD flow and DRC
 #   make test                                                   input cases, the drawing, every sign-off run
 #   make layout                                                 lo_mixer drawn by Magic, then DRC
 #   make pex                                                    LVS and the C-only extraction of lo_mixer
@@ -16,7 +17,7 @@ VDD     ?= 1.2
 SEED    ?= 1
 JOBS    ?= $(shell nproc)
 
-.PHONY: sim cal logic test cases signoff pending layout pex model clean draw extract plots
+.PHONY: sim cal logic flow test cases signoff pending layout pex model clean draw extract plots
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Inputs are checked when make reads this file, before any run starts or any folder is emptied, so
@@ -55,6 +56,9 @@ cal:
 
 logic:
 	@bash tb/run_logic.sh
+
+flow:
+	@bash flow/run.sh
 
 cases:
 	@bash scripts/run_cases.sh

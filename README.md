@@ -113,8 +113,9 @@ settled (design notes K23).
 
 ## Set up and run on a fresh machine
 
-The machine needs ngspice 45, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout, the IHP
-SG13G2 kit under $PDK_ROOT, GNU make, bash, python3 and the sign-off command `signoff` (see below).
+The machine needs ngspice 45, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout, OpenROAD
+with OpenSTA and OpenROAD-flow-scripts under $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT, GNU make,
+bash, python3 and the sign-off command `signoff` (see below).
 `.ci/run` installs the Debian packages and checks the rest.
 
     make sim CORNER=typ TEMP=27 VDD=1.2    # the whole modulator on transistors (about 6 minutes)
@@ -141,7 +142,12 @@ SG13G2 kit under $PDK_ROOT, GNU make, bash, python3 and the sign-off command `si
   the C-only extraction to build/extracted, merges its parallel fingers into build/extracted/
   lo_mixer_merged.spice (layout/lo_mixer_merge.py; `make extract` does these two steps alone) and runs
   LVS on it. Every bench that holds lo_mixer simulates that merged extraction.
-- `make logic` runs the calibration logic's own SystemVerilog bench.
+- `make logic` runs the calibration logic's own SystemVerilog bench and its reset test.
+- `make flow` puts the calibration logic (rtl/kalmod_logic.sv, holding kalmod_cal and kalmod_ctrl)
+  through the stock OpenROAD flow for ihp-sg13g2 in build/flow (FLOW_HOME must point at the flow
+  scripts), checks the router's violations, the setup and hold slack at the slow and fast Liberty
+  corners with a 5 % derate, and the kit's KLayout DRC, and prints setup_slack_ns, hold_slack_ns and
+  drc_errors (about 4 minutes).
 - Bad input (an unknown corner, TEMP or VDD out of range or not a number, a SEED that is not a positive
   integer, a PDK_ROOT without the kit) gets a one-line error and a non-zero exit before anything runs or
   is emptied. tests/cases/ holds these cases, which `make test` runs first.
