@@ -7,7 +7,7 @@
 #   make layout                                                 lo_mixer drawn by Magic, then DRC
 #   make pex                                                    LVS and the C-only extraction of lo_mixer
 #   make extract                                                the extraction only, fingers merged (after make layout)
-#   make model                                                  not built yet (exit non-zero)
+#   make model CORNER=typ|slow|fast TEMP=.. VDD=..              the real-number model against the transistors there
 #   make plots                                                  the datasheet's plots (doc/plots) from runs at typ
 SHELL   := /bin/bash
 CONFIG  := signoff/kalmod.toml
@@ -22,7 +22,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Inputs are checked when make reads this file, before any run starts or any folder is emptied, so
 # that bad input gives one line and a non-zero exit and loses nothing.
-ifneq ($(filter sim,$(MAKECMDGOALS)),)
+ifneq ($(filter sim model,$(MAKECMDGOALS)),)
   SIM_CORNER := $(shell scripts/args.sh sim '$(CORNER)' '$(TEMP)' '$(VDD)' 2>&1)
   ifneq ($(.SHELLSTATUS),0)
     $(error $(SIM_CORNER))
@@ -40,13 +40,14 @@ ifneq ($(filter layout pex extract,$(MAKECMDGOALS)),)
     $(error $(KIT_CHECK))
   endif
 endif
-ifneq ($(filter model,$(MAKECMDGOALS)),)
-  $(error kalmod: 'make model' is not built yet: the real-number model is later work (signoff/pending lists it))
-endif
 
 sim:
 	@signoff sim $(CONFIG) power --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD) \
 	   --out build/sim/$(CORNER)_$(TEMP)_$(VDD) -j 1
+
+model:
+	@signoff sim $(CONFIG) model --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD) \
+	   --out build/model/$(CORNER)_$(TEMP)_$(VDD) -j 1
 
 cal:
 	@rc=0; signoff sim $(CONFIG) cal --corner typ --samples 2 --seed $(SEED) \
@@ -113,9 +114,6 @@ extract:
 
 pex: layout extract
 	@signoff run signoff/lo_mixer.toml --only lvs,pex -j 1 --out build/layout/pex
-
-model:
-	@false
 
 clean:
 	rm -rf build

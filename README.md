@@ -126,7 +126,7 @@ bash, python3 and the sign-off command `signoff` (see below).
     make sim CORNER=slow TEMP=-40 VDD=1.08   # whole modulator: DAC tone to RF, LO on (bench power)
     make cal SEED=7                          # calibration from power-up with the logic in the loop
     make layout && make pex                  # lo_mixer drawn in Magic, DRC, LVS, C-only extraction
-    make model                               # not built yet: exit non-zero (the real-number model)
+    make model CORNER=typ TEMP=27 VDD=1.2    # the real-number model against the transistors there
 
 - `make sim` takes CORNER typ, slow or fast (the process with its resistor and capacitor corners: slow
   takes ss with high R and C, fast takes ff with low R and C), TEMP from -40 to 105 C and VDD from 1.08
@@ -142,6 +142,11 @@ bash, python3 and the sign-off command `signoff` (see below).
   the C-only extraction to build/extracted, merges its parallel fingers into build/extracted/
   lo_mixer_merged.spice (layout/lo_mixer_merge.py; `make extract` does these two steps alone) and runs
   LVS on it. Every bench that holds lo_mixer simulates that merged extraction.
+- `make model` takes the same inputs as `make sim`. It runs bench model: block simulations at that
+  corner give the real-number model's parameters (model/params.sh, model/fit.py), Icarus runs the model
+  (model/kalmod_model.sv with rtl/kalmod_cal.sv in its loop) on an 8.75 MHz tone, a 10 MHz-wide
+  multitone and a calibration, and the whole path on transistors is its reference. It prints
+  gain_error_db, aclr_dbc and offset_mv, and takes about 8 minutes. doc/model.md describes the model.
 - `make logic` runs the calibration logic's own SystemVerilog bench and its reset test.
 - `make flow` puts the calibration logic (rtl/kalmod_logic.sv, holding kalmod_cal and kalmod_ctrl)
   through the stock OpenROAD flow for ihp-sg13g2 in build/flow (FLOW_HOME must point at the flow

@@ -779,3 +779,43 @@ complex pair and the pole fitted from 100 kHz to 200 MHz miss 8.75 MHz by 0.46 d
 3.3 dB at slow_hot. Fix in the plan: the loaded pole takes I and Q together with k from the core's
 transient, and the fit takes the magnitude up to 30 MHz, which held within 0.03 dB at both corners in the
 reviewer's fit.
+
+**E2. With every offset at zero the model calibrates to one LSB, not half.** In design run model_typ3
+(bench model at typ, build/helperMB) the model's residual with all offsets at zero was 0.707 mV. Cause: a
+zero offset sits exactly on code 128, so the decision noise (0.24 mV rms) decides each pass's last bit
+at random, and c1 + c2 + 1 ends on 127, 128 or 129; the logic bench allows one final LSB for the same
+reason. The model's offset_mv is therefore its bare residual, with no 3 sigma / sqrt(2) added, since the
+model's comparator draws its noise at every decision.
+
+**E3. The bilinear transform is prewarped at 8.75 MHz.** With 2/T the tone sat 0.04 % high, about
+0.01 dB on the filter's edge, as large as the known-answer tolerance of the model's own test. Prewarped,
+the tone maps exactly, and 3.5 MHz reads within 7e-5 dB of |H| (input case model_filter_passband).
+
+**E4. modelrange takes the path at DC.** It needs only the trim's current per code, the path's DC
+transimpedance and the decision noise, so its path is settled at every step and has no odd term; at typ
+the odd term would be 12 uV at 75 mV, under 2 % of an LSB. Design runs range_typ2 and range_sh: 0.023 and
+0.715 mV; with the trim's LSB halved by hand, 15.3 mV and cal_err on all four sign pairs.
+
+**E5. The trim block's operating point fell back to a transient one at codes 0 and 254.** Design run
+params1 (typ, build/helperMA): code 128 converged directly, but at code 0 the transient operating point
+read -55.7 mV against -90.0 mV at the true DC point. Cause: benches/lib/kalmod_nodeset.sp guesses the
+trim DACs' code inverters for code 128, so Newton started with inverters on the wrong rail, and a reset in
+ngspice restores gmin and source stepping. Fix: model/blocks/trim_noise.sp guesses the inverters for the
+code it runs and issues `optran 1 0 0` after each reset; all three codes converge directly at all five
+corners, and params.sh fails on any transient operating point.
+
+**E6. With equal weights the path fit missed A3 by 0.031 dB at 8.75 MHz** (run params1, typ). Cause: three
+poles cannot follow A3's roll-off above 20 MHz (0.13 dB off at 30 MHz), and that end pulled the fit. Fix:
+points above 15 MHz weigh 0.3; the fit then misses the mixer input by 0.003 to 0.020 dB at 8.75 MHz over
+the five corners (limit 0.05). The fitted R sits 0.035 to 0.096 dB above the trim runs' DC
+transimpedance, a low-frequency shape the model leaves out.
+
+**E7. A quarter-period read of the reference was not kept.** Run r2half (typ): least-squares reads over the
+first and second quarters differed from the half-period read by +0.031 and -0.031 dB, because the image
+and the LO leakage lie half and a quarter of a bin away. The reference reads half a period, as power does.
+
+**E8. ssb itself cannot run inside a command bench on the extraction.** Its probes v(xdut.xmx.g0) are
+spelled for the schematic, and only signoff respells them, for deck benches (run params3 failed on them).
+model/blocks/core.sp repeats ssb's stimulus and read and probes only the core's ports. It reads the
+mixer's gain at 14 MHz, the ssb tone, which leaves the model 0.06 dB off the transistors at typ in a hand
+evaluation of its equations (0.04 dB at fast_cold, 0.002 dB at slow_hot).

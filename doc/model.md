@@ -6,6 +6,22 @@ parameter from block simulations that the model bench makes at the same corner. 
 that are too long for transistors (the calibration over many seeds, multitone spectra, long IM3 runs)
 and is held to the transistors on one figure, the wanted-sideband gain (row model_gain, 0.5 dB).
 
+## Files
+
+| file | contents |
+|---|---|
+| model/kalmod_model.sv | the model, with rtl/kalmod_cal.sv instantiated in its loop |
+| model/kalmod_model_tb.sv, model/run_model.sh | its Icarus runs: tone, multitone, calibration, filter |
+| model/params.sh, model/fit.py, model/blocks/*.sp | the block runs at the corner and their fit into params.txt |
+| model/reference.sp | the whole path on transistors, gain only, half a tone period read |
+| model/bench.sh, model/range.sh | benches model and modelrange |
+
+Built as planned, with these choices (design notes E2 to E8): the bilinear transform is prewarped at
+8.75 MHz; the mixer's gain is taken at 14 MHz from a core run that repeats ssb's stimulus; modelrange
+takes the path at DC from the trim runs, with no filter or odd term; the model's offset_mv is its bare
+residual, because its comparator draws noise at every decision. The long records (the 1,000-seed
+calibration, multitone spectra) and the IM3 record with the running mixer are not built yet.
+
 ## Plan
 
 The first plan was reviewed before any model code was written (design review M1 to M10); this is the
