@@ -241,46 +241,51 @@ design notes N5, N8). Design runs are `signoff sim` of one bench at one corner.
        equivalent)
      - high
      - the model's pole takes I and Q together, with R, C per setting and k from the core transient
-     - open: row model_gain at every corner, once the model bench is built
+     - row model_gain at every corner: 0.016 to 0.091 dB in CI run R6
    * - M2
      - a fit of a real pole, a complex pair and the pole from 100 kHz to 200 MHz misses 8.75 MHz by
        0.46 dB (typ) and 0.75 to 3.3 dB (slow_hot): the path's phase passes -360 degrees by 50 MHz
      - high
      - a magnitude fit up to 30 MHz (0.01 dB at typ, 0.02 dB at slow_hot in the reviewer's fit), and no
        figure when the fit misses the sweep by more than 0.05 dB at the tone
-     - open: the model bench's fit check at every corner
+     - model/fit.py gives no parameters past 0.05 dB; 0.003 to 0.020 dB at the five corners (design
+       runs, notes E6), and every fit passed in CI run R6
    * - M3
      - the planted trim fault as first planned (a replica of half the length) doubles the LSB instead
        of halving it, so the range case still calibrates and the fault goes uncaught
      - high
      - the replica at twice its length: the LSB halves and the trim spans about +/-44 mV
-     - open: the [[fault]] on row model_range, once built
+     - [[fault]] trim_replica_long on row model_range: caught in CI run R6 (14.3 to 16.0 mV in the
+       design run before it)
    * - M4
      - the model bench with a transistor reference and block runs costs 40 to 62 core-minutes, and a
        fault on a model row would rerun all of it: 310 to 354 core-minutes against 280
      - high
      - the range row on its own short bench (no transistor transient), the fault aimed there, and the
        reference read for gain only over a short window
-     - open: the run cost of the run that makes the datasheet
+     - open: CI run R6 took 278 core-minutes (within 280) and 39.9 minutes (over 35; design notes N9);
+       the fault reruns modelrange only
    * - M5
      - a memoryless third-order term from a .dc sweep predicts IM3 of -51.1 to -64.7 dBc at slow_hot
        against -57.1 dBc from the im3 transient, so aclr_dbc would be uncertain by about 7 dB
      - medium
      - the term from a short two-tone transient at in-band tones
-     - open: aclr_dbc in the model bench
+     - aclr_dbc in the model bench (a two-tone block run at 4 and 6 MHz, 20 MHz pole); at slow_cold the
+       two products are lopsided and the figure reads pessimistic (design notes E9)
    * - M6
      - the long records' offset spreads had no block run behind them, and the comparator's offset was
        all after the swap (0.59 mV of it stays after the swap, design notes K10)
      - medium
      - mismatch samples of the path at code 128 and of the comparator's threshold normal and swapped in
        make model-cal
-     - open: make model-cal
+     - open: make model-cal is not built yet (pending key model_long_records)
    * - M7
      - the trim as a static voltage at the mixer input loses the path's settling, so N_SETTLE would
        have no effect in the model
      - medium
      - the trim as a current at the TIA input through the path model
-     - open: the model's calibration against the cal bench
+     - the model's trim is a current at the TIA input through its filter (input cases model_cal_known
+       and model_cal_ahead); offset_mv of bench model in CI run R6
    * - M8
      - with a path offset of 75 mV any comparator offset above 9.6 mV fails the range case with no
        fault (trim span -90.0 / +88.6 mV at typ, -86.0 / +84.6 mV at slow_cold, mixer off, reviewer's
@@ -288,15 +293,16 @@ design notes N5, N8). Design runs are `signoff sim` of one bench at one corner.
      - low
      - the case as the budget splits it, path +/-52 mV and comparator +/-23 mV in all four sign pairs;
        the trim's .dc with the mixer off
-     - open: row model_range
+     - project row model_range at every corner: 0.02 to 0.72 mV in CI run R6
    * - M9
      - the preamplifier's noise alone leaves out about half of the decision noise (design notes K20)
      - low
      - .noise of the paths and the preamplifier at code 128
-     - open: the model bench's comparator parameters
+     - model/blocks/trim_noise.sp runs the paths' and the preamplifier's noise at code 128; sigma_n
+       0.196 to 0.304 mV over the corners (design runs)
    * - M10
      - IM3 with the running mixer on the extracted whole path needs about 70 minutes for 4 and 5 MHz
        tones, not 20
      - low
      - 8 and 10 MHz tones (0.5 us common period)
-     - open: the recorded long run
+     - open: not run yet (pending key im3_running_mixer)

@@ -28,10 +28,11 @@ lo_mixer, the LO generator with the mixer, is drawn by layout/lo_mixer.tcl.
 
 ## Results
 
-Every figure comes from **CI run R5**: `bash .ci/run` (which calls `make test`) in a clean clone of
-commit 00b5f85 with an empty HOME, started 2026-12-20 14:56 UTC on an 8-core machine with nothing beside
+Every figure comes from **CI run R6**: `bash .ci/run` (which calls `make test`) in a clean clone of
+commit 652f456 with an empty HOME, started 2026-12-20 16:39 UTC on an 8-core machine with nothing beside
 it. lo_mixer is simulated as its extraction (the merged netlist of `make extract`) and every other block
-as its schematic. Worst is the worst value over the corners (and seeds) that the row runs.
+as its schematic; the model rows compare the real-number model with the whole path on transistors. Worst
+is the worst value over the corners (and seeds) that the row runs.
 
 | row | limit | worst (corner) | other corners | status |
 |---|---|---|---|---|
@@ -48,7 +49,11 @@ as its schematic. Worst is the worst value over the corners (and seeds) that the
 | function_typ, whole modulator's wanted sideband against the mixer input (dB) | ≥ −3, typ | −1.48 (typ) | slow_cold −1.67, slow_hot −2.37, fast_cold −1.20, fast_hot −1.44 (not bound) | met, extracted core |
 | function, whole modulator's image against the wanted sideband (dBc) | ≤ −30 | −41.6 (slow_hot) | typ −49.3, slow_cold −43.8, fast_cold −55.3, fast_hot −51.4 | met, extracted core |
 | logic_bench, failures of the logic's bench | 0 | 0 | | met |
-| model_gain, aclr_model, flow_setup, flow_hold, flow_drc | | not built | | pending (third step of the plan) |
+| model_gain, model against transistors, wanted-sideband gain (dB) | ≤ 0.5 | 0.091 (slow_cold) | typ 0.038, slow_hot 0.016, fast_cold 0.019, fast_hot 0.060 | met |
+| aclr_model (stretch), model ACLR with a 10 MHz-wide multitone (dBc) | ≤ −40 | −36.5 (slow_cold) | typ −50.5, slow_hot −44.8, fast_cold −53.5, fast_hot −50.2 | missed at slow_cold (stretch, gates nothing) |
+| flow_setup, flow_hold, the routed logic's slack at slow and fast, 5 % derate (ns) | ≥ 0 | setup 14.156, hold 0.120 | | met |
+| flow_drc, the kit's KLayout DRC on the routed logic | 0 | 0 | | met |
+| model_range (project row), the model's residual with offsets at the range ends (mV) | ≤ 2.5 | 0.72 (slow_hot) | typ 0.02, slow_cold 0.39, fast_cold 0.53, fast_hot 0.65 | met |
 | a3_window_7mhz (project row), A3's window margin at the 7 MHz setting (mV) | ≥ 0 | 9.7 (slow_cold) | typ 25.0, slow_hot 15.7, fast_cold 29.3, fast_hot 25.1 | met |
 | cmp_threshold (project row), comparator threshold at the cal bench's tolerance against a tight reference (mV) | ≤ 0.1 | 0.033 (fast_hot) | typ 0.023, slow_cold 0.014, slow_hot 0.014, fast_cold 0.005 | met |
 | lo_margin (project row), four 25 % phases from 3.08 GHz | phase_ok = 1 | 1 at every corner | | met, extracted core |
@@ -56,10 +61,13 @@ as its schematic. Worst is the worst value over the corners (and seeds) that the
 | mixer_vgs_max (project row), largest mixer-device VGS/VGD (V) | ≤ 1.5 | 1.396 (fast_cold) | typ 1.283 | met, extracted core |
 
 The drawn core, lo_mixer, is 62,309 um2 (347.0 x 179.6 um; doc/lo_mixer_layout.png). Its own sign-off run
-(signoff/lo_mixer.toml, in R5) passes DRC with no error, LVS (a match of the merged extraction and of
+(signoff/lo_mixer.toml, in R6) passes DRC with no error, LVS (a match of the merged extraction and of
 Magic's own), the pex check and sideband_loss, and its planted layout fault is caught by LVS: SIGNOFF
-PASS. The modulator's run ends SIGNOFF OPEN, with only the rows of the model and the flow open. signoff
-labels the modulator's rows "on the schematic" because the blocks around the core are schematics.
+PASS. The modulator's run ends SIGNOFF PASS too: every row is met, and its three planted faults (a CMFB
+lead capacitor, the logic's half LSB and the trim DAC's replica resistor) are caught. signoff labels the
+modulator's rows "on the schematic" because the blocks around the core are schematics. signoff/pending
+still lists parts of the specification not built yet (the model's long records and the IM3 record with
+the running mixer) and the crossed corners.
 
 ssb and power read half a tone period (design notes N7). At slow_hot that read takes in more of the
 core's start than a whole period did, so the image there reads −40.7 dBc (ssb) and −41.6 dBc (function)
@@ -81,11 +89,15 @@ were repeated at reltol 5e-4 after "timestep too small" (design notes K22, K27).
 | CI run R3 (e03a617, design runs beside it) | 317 | 52.6 min | power at fast_cold, 1090 s |
 | CI run R4 (11c1d67, nothing beside it) | 344 | 49.0 min | power at fast_cold, 920 s |
 | CI run R5 (00b5f85, nothing beside it) | 184 | 25.4 min | power at fast_cold, 439 s |
+| CI run R6 (652f456, nothing beside it, with the model and the flow) | 278 | 39.9 min | model at fast_cold, 699 s |
 
-R5 is within the budget of 240 core-minutes and 30 minutes on 8 cores. By bench, the sum of its run
-times is cal 116 minutes (100 runs, 137 s the longest), power 27 (5), ssb 22 (15), lo_margin 5, cmpth 4,
-pm 4, im3 3 and the rest 4; lo_mixer's own run took 3.4 minutes beside the modulator's. The cuts are in
-design notes K27 (cal) and N7 (ssb, power, lo_margin).
+R5, without the model and the flow, is within the budget of 240 core-minutes and 30 minutes on 8 cores.
+Its sum of run times was cal 116 minutes (100 runs, 137 s the longest), power 27, ssb 22, lo_margin 5,
+cmpth 4, pm 4, im3 3 and the rest 4. The cuts are in design notes K27 (cal) and N7 (ssb, power,
+lo_margin). R6 adds the model bench (44 minutes over five runs), the flow (4.7) and modelrange (1). It is
+within the 280 core-minutes that the model's step allows, but over its 35 minutes (open, design notes
+N9). Its cal runs took 156 minutes against R5's 116 with the same settings (the deck only added a trace
+file), about a third longer a run.
 
 ## Pins
 

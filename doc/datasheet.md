@@ -25,8 +25,9 @@ its offset cancels between a normal and a swapped pass.
 
 ## Performance
 
-Figures come from CI run R5 (`bash .ci/run` on a clean clone of commit 00b5f85, 2026-12-20 14:56 UTC),
+Figures come from CI run R6 (`bash .ci/run` on a clean clone of commit 652f456, 2026-12-20 16:39 UTC),
 with lo_mixer as its extraction and every other block as its schematic, unless another run is named.
+Its verdict is SIGNOFF PASS.
 The corners are typ (tt, 27 C, 1.2 V), slow_cold and slow_hot (ss with high R and C, -40 and 105 C,
 1.08 V), and fast_cold and fast_hot (ff with low R and C, -40 and 105 C, 1.32 V).
 
@@ -44,13 +45,21 @@ The corners are typ (tt, 27 C, 1.2 V), slow_cold and slow_hot (ss with high R an
 | whole modulator, wanted sideband against the mixer input (dB) | ≥ -3 at typ | -1.48 | -1.67 | -2.37 | -1.20 | -1.44 | extracted core |
 | whole modulator, image (dBc) | ≤ -30 | -49.3 | -43.8 | -41.6 | -55.3 | -51.4 | extracted core |
 | other loops' phase margin (deg) | ≥ 50 | 74.5 | 63.3 | 69.4 | 76.5 | 70.9 | extracted core |
-| model against transistors, wanted-sideband gain (dB) | ≤ 0.5 | not built | | | | | model |
-| model ACLR, 10 MHz multitone (dBc, stretch) | ≤ -40 | not built | | | | | model |
-| logic's routed setup and hold slack (ns), DRC errors | ≥ 0, ≥ 0, 0 | not built | | | | | flow |
+| model against transistors, wanted-sideband gain (dB) | ≤ 0.5 | 0.038 | 0.091 | 0.016 | 0.019 | 0.060 | model and extracted core |
+| model ACLR, 10 MHz multitone (dBc, stretch) | ≤ -40 | -50.5 | -36.5 | -44.8 | -53.5 | -50.2 | model |
+| model residual, offsets at the range ends (mV) | ≤ 2.5 | 0.02 | 0.39 | 0.72 | 0.53 | 0.65 | model |
+| A3's class-AB window margin, 7 MHz setting (mV) | ≥ 0 | 25.0 | 9.7 | 15.7 | 29.3 | 25.1 | schematic |
+| comparator threshold at the cal bench's tolerance (mV) | ≤ 0.1 | 0.023 | 0.014 | 0.014 | 0.005 | 0.033 | schematic |
+| output common mode after power-up (mV) | ≤ 50 | 9.0 | 12.7 | 10.6 | 12.0 | 7.1 | schematic |
+| largest mixer-device VGS or VGD (V) | ≤ 1.5 | 1.283 | 1.247 | 1.173 | 1.396 | 1.392 | extracted core |
+| logic: setup slack, hold slack (ns), DRC errors | ≥ 0, ≥ 0, 0 | 14.156, 0.120, 0 | | | | | routed logic |
 
 Power, gain and image at the corners other than typ are printed but not bound by the specification.
 ssb and power read half a tone period, so the image at the slow corners takes in the end of the
-core's start and reads high (design notes N7).
+core's start and reads high (design notes N7). The model's ACLR misses its stretch limit at slow_cold,
+where the path's two-tone products are lopsided and one odd term stands in for them (design notes E9).
+The slack and DRC figures are the routed logic's (kalmod_logic, 194 x 194 um, the kit's stock
+flow); the hold slack is the fast corner's.
 
 The drawn core is 62,309 um2 (347.0 x 179.6 um). It passes the kit's DRC with no error and LVS, and
 lo_margin holds on its extraction at every corner: four ordered, non-overlapping 25 % phases from a

@@ -735,6 +735,16 @@ im3 3, the rest 4. The power runs started 16.4 minutes into the modulator's run,
 all started, and the last of them ended 7.3 minutes later; the faults took 58 s after that. With eight
 runs at once a cal run takes about 1.5 times as long as alone (70 s against 47 s at typ).
 
+**N9. With the model and the flow the run is over the 35 minutes of the model's step.** CI run R6 (`bash
+.ci/run` in a clean clone of 652f456, 2026-12-20 16:39 UTC, nothing beside it): 278 core-minutes and 39.9
+minutes for `make test`, against 280 and 35. Sum of run times: cal 156 minutes, model 44 (699 s at
+fast_cold, the longest run), power 33, ssb 23, pm 6, lo_margin 5, cmpth 5, flow 4.7, the rest 9. The cal
+runs took about a third longer each than in R5 with the same settings, so the machine was slower; the
+model and power runs started 21.9 minutes into the modulator's run, after the last cal run had started,
+and two power runs waited for a free job. Open. The model bench repeats two of the costliest
+simulations: its core block run (about 90 s) is ssb's at 14 MHz, and its reference (5 to 10 minutes) is
+power's circuit and tone.
+
 ## Calibration logic: flow and reset test
 
 Design runs of 2026-12-20 afternoon, the flow alone on one thread (flow/run.sh, folders under
@@ -819,3 +829,10 @@ spelled for the schematic, and only signoff respells them, for deck benches (run
 model/blocks/core.sp repeats ssb's stimulus and read and probes only the core's ports. It reads the
 mixer's gain at 14 MHz, the ssb tone, which leaves the model 0.06 dB off the transistors at typ in a hand
 evaluation of its equations (0.04 dB at fast_cold, 0.002 dB at slow_hot).
+
+**E9. The model's ACLR misses its stretch limit at slow_cold** (-36.5 dBc against -40; CI run R6, and the
+design run before it). The block run's two third-order products at slow_cold are lopsided (0.44 mV and
+1.36 mV at 0.25 V a tone, the larger -45.3 dBc), so a memoryless odd term taken from the larger one
+overstates the path's regrowth in the multitone, and aclr_dbc there is pessimistic by an amount the
+model cannot say. The row is a stretch row and gates nothing; a third-order term with memory (from both
+products) is the fix, not built yet. At the other corners aclr_dbc is -44.8 to -53.5 dBc.
