@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import sys
 
 import numpy as np
@@ -10,7 +9,6 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.join(ROOT, "benches", "cal"))
 import figures  # the cal bench's decision-noise integral
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DAC_A_PER_V = 200e-6        # bench DAC: differential current per volt of control
 F_LOW, F_HIGH = 1e5, 30e6   # magnitude fit band
 F_SIGNAL = 15e6             # the model's signals and their adjacent channel lie below
@@ -24,20 +22,11 @@ class Failed(Exception):
 
 
 def read(path, names):
-    """The last 'name = number' line of each name in an ngspice log."""
+    """The last 'name = number' line of each name in an ngspice log, as the cal bench reads them."""
     try:
-        text = open(path, errors="replace").read()
-    except OSError as error:
-        raise Failed(f"cannot read {path}: {error.strerror}")
-    found = {}
-    for name in names:
-        lines = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
-        if not lines:
-            raise Failed(f"{path} has no {name}")
-        if not re.fullmatch(NUMBER, lines[-1]) or not math.isfinite(float(lines[-1])):
-            raise Failed(f"{path}: {name} = {lines[-1]} is not a number")
-        found[name] = float(lines[-1])
-    return found
+        return figures.read(path, names)
+    except figures.Missing as error:
+        raise Failed(str(error))
 
 
 def sweep(path):
