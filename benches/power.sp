@@ -13,7 +13,8 @@ kalmod power: the whole modulator, bench DAC to RF with the LO running (rows pow
 * 2/pi of their level (design notes N7).
 * The tone settles with the clock still (long steps) until tlo; with 150 ns the start transient left
 * the image 10 dB high at typ. The clock starts at tlo and en rises 2 ns later, because logen starts
-* only on a running clock; the read starts 30 ns after en, once the mixer's gate bias has settled.
+* only on a running clock; the read starts 30 ns after en, when the mixer's gate bias has settled at
+* typ; at the slow corners it is still moving and the image reads high (design notes N7).
 .param fbb=8.75e6 flo=1.4e9 tlo=400n ten={tlo+2n} tread={ten+30n} tend={tread+0.5/fbb}
 * dac_a is the DAC's peak share of full scale for 0.25 Vrms at the mixer input at typ
 .param dac_a=0.573

@@ -14,8 +14,9 @@ kalmod ssb: wanted-sideband loss and image of the LO generator and mixer (rows s
 .param asrc={sqrt(2)*vin_rms*hmag/2}
 * RUN PLAN
 * The tone settles in the pole with the clock stopped. The clock starts 2 ns before en rises at ten,
-* as in the product, so the LO start is in the run. The read starts 30 ns after en, once the gate bias
-* has settled (design notes N3). The read is half a tone period, 50 LO periods: over it the wanted and
+* as in the product, so the LO start is in the run. The read starts 30 ns after en. The gate bias has
+* settled by then at typ (14 ns), but at the slow corners the loss and the image still move, so the
+* image there reads high (design notes N3, N7). The read is half a tone period, 50 LO periods: over it the wanted and
 * image bins are orthogonal to each other, to C-IM3 and to the sidebands of every LO harmonic (all an
 * odd number of half bins apart). The LO leakage and the even-order lines (-50 dBc and less at typ) are
 * half a bin away and not orthogonal; against a whole period they move loss_db by under 0.01 dB and

@@ -130,7 +130,7 @@ with OpenSTA and OpenROAD-flow-scripts under $FLOW_HOME, the IHP SG13G2 kit unde
 bash, python3 and the sign-off command `signoff` (see below).
 `.ci/run` installs the Debian packages and checks the rest.
 
-    make sim CORNER=typ TEMP=27 VDD=1.2    # the whole modulator on transistors (about 6 minutes)
+    make sim CORNER=typ TEMP=27 VDD=1.2    # the whole modulator on transistors (372 s at typ in design run p2, design notes N7)
     make test                              # input cases, the drawing, every sign-off run, then signoff/pending
 
 ## Commands of the specification
@@ -158,13 +158,13 @@ bash, python3 and the sign-off command `signoff` (see below).
   corner give the real-number model's parameters (model/params.sh, model/fit.py), Icarus runs the model
   (model/kalmod_model.sv with rtl/kalmod_cal.sv in its loop) on an 8.75 MHz tone, a 10 MHz-wide
   multitone and a calibration, and the whole path on transistors is its reference. It prints
-  gain_error_db, aclr_dbc and offset_mv, and takes about 8 minutes. doc/model.md describes the model.
+  gain_error_db, aclr_dbc and offset_mv, and took 9.0 minutes at typ in CI run R6. doc/model.md describes the model.
 - `make logic` runs the calibration logic's own SystemVerilog bench and its reset test.
 - `make flow` puts the calibration logic (rtl/kalmod_logic.sv, holding kalmod_cal and kalmod_ctrl)
   through the stock OpenROAD flow for ihp-sg13g2 in build/flow (FLOW_HOME must point at the flow
   scripts), checks the router's violations, the setup and hold slack at the slow and fast Liberty
   corners with a 5 % derate, and the kit's KLayout DRC, and prints setup_slack_ns, hold_slack_ns and
-  drc_errors (about 4 minutes).
+  drc_errors (279 s in CI run R6).
 - Bad input (an unknown corner, TEMP or VDD out of range or not a number, a SEED that is not a positive
   integer, a PDK_ROOT without the kit) gets a one-line error and a non-zero exit before anything runs or
   is emptied. tests/cases/ holds these cases, which `make test` runs first.

@@ -58,7 +58,7 @@ Power, gain and image at the corners other than typ are printed but not bound by
 ssb and power read half a tone period, so the image at the slow corners takes in the end of the
 core's start and reads high (design notes N7). The model's ACLR misses its stretch limit at slow_cold,
 where the path's two-tone products are lopsided and one odd term stands in for them (design notes E9).
-The slack and DRC figures are the routed logic's (kalmod_logic, 194 x 194 um, the kit's stock
+The slack and DRC figures are the routed logic's (kalmod_logic, 194 x 194 um in design run flow2, the kit's stock
 flow); the hold slack is the fast corner's.
 
 The drawn core is 62,309 um2 (347.0 x 179.6 um). It passes the kit's DRC with no error and LVS, and
