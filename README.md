@@ -90,6 +90,7 @@ were repeated at reltol 5e-4 after "timestep too small" (design notes K22, K27).
 | CI run R4 (11c1d67, nothing beside it) | 344 | 49.0 min | power at fast_cold, 920 s |
 | CI run R5 (00b5f85, nothing beside it) | 184 | 25.4 min | power at fast_cold, 439 s |
 | CI run R6 (652f456, nothing beside it, with the model and the flow) | 278 | 39.9 min | model at fast_cold, 699 s |
+| CI run R7 (19377d8, a fresh clone in a temporary folder with no ../shared, so no lock compared) | 243 | 34.1 min | |
 
 R5, without the model and the flow, is within the budget of 240 core-minutes and 30 minutes on 8 cores.
 Its sum of run times was cal 116 minutes (100 runs, 137 s the longest), power 27, ssb 22, lo_margin 5,
@@ -97,7 +98,9 @@ cmpth 4, pm 4, im3 3 and the rest 4. The cuts are in design notes K27 (cal) and 
 lo_margin). R6 adds the model bench (44 minutes over five runs), the flow (4.7) and modelrange (1). It is
 within the 280 core-minutes that the model's step allows, but over its 35 minutes (open, design notes
 N9). Its cal runs took 156 minutes against R5's 116 with the same settings (the deck only added a trace
-file), about a third longer a run.
+file), about a third longer a run. R7, on the final commit, gave the same verdicts (SIGNOFF PASS for both
+configurations) in 34.1 minutes and 243 core-minutes, so the wall time depends on the machine's speed
+that day.
 
 ## Pins
 

@@ -743,7 +743,9 @@ runs took about a third longer each than in R5 with the same settings, so the ma
 model and power runs started 21.9 minutes into the modulator's run, after the last cal run had started,
 and two power runs waited for a free job. Open. The model bench repeats two of the costliest
 simulations: its core block run (about 90 s) is ssb's at 14 MHz, and its reference (5 to 10 minutes) is
-power's circuit and tone.
+power's circuit and tone. CI run R7 (a fresh clone of 19377d8 in a temporary folder, 17:22 UTC, nothing
+beside it) took 243 core-minutes and 34.1 minutes with the same benches, SIGNOFF PASS for both
+configurations, so the run sits near the 35 minutes and moves with the machine's speed.
 
 ## Calibration logic: flow and reset test
 
