@@ -234,6 +234,12 @@ design notes N5, N8). Design runs are `signoff sim` of one bench at one corner.
      - medium
      - Newton from nodesets at the cal transient's final state; the noise reads up to 7 % higher
      - row offset at every corner and seed (noise_mv_rms)
+   * - F17
+     - the documents left the core's netlist form and clock drive unstated; a per-finger netlist or a
+       kit inv_8 through 50 ohm stops the LO at the slow corners
+     - medium
+     - the datasheet and README state both conditions
+     - none: documents only
    * - M1
      - the mixer's load couples I and Q, so a real first-order pole per path misses the sidebands: at
        8.75 MHz with the 20 MHz pole the upper sideband lies 0.18 dB (typ) and 0.30 dB (slow_hot)

@@ -38,8 +38,8 @@ is the worst value over the corners (and seeds) that the row runs.
 |---|---|---|---|---|
 | cnr_48m, CNR at 48 MHz, 20 MHz pole (dBc/Hz) | ≤ −153 | −160.8 (fast_hot) | typ −163.9, slow_cold −166.5, slow_hot −164.8, fast_cold −162.8 | met; stretch −158 met too |
 | sideband_loss, 14 MHz, mixer input to RF (dB) | ≤ 3, typ | 1.41 (typ) | | met, extracted core |
-| image, same run (dBc) | ≤ −30 | −40.7 (slow_hot) | typ −62.0, slow_cold −44.1, fast_cold −59.0, fast_hot −70.3 | met, extracted core |
-| image_mismatch, 10 seeds at typ (dBc) | ≤ −30 | −38.9 (seed 9) | −52.9 to −39.3 for the other nine | met, extracted core |
+| image, same run (dBc) | ≤ −30 | −40.7 (slow_hot) | typ −62.0, slow_cold −44.1, fast_cold −59.0, fast_hot −70.3 | met, extracted core, ideal clock |
+| image_mismatch, 10 seeds at typ (dBc) | ≤ −30 | −38.9 (seed 9) | −52.9 to −39.3 for the other nine | met, extracted core, ideal clock |
 | im3, 4 + 5 MHz, 0.2 V peak each, 50 MHz pole (dBc) | ≤ −55 | −57.1 (slow_hot) | typ −65.5, slow_cold −60.4, fast_cold −70.1, fast_hot −66.9 | met |
 | offset, after calibration with the decision noise, 20 seeds (mV) | ≤ 2.5 | 1.31 (fast_hot, seed 9) | typ 1.04, slow_cold 1.12, slow_hot 1.26, fast_cold 0.99; cal_err 0 on all 100 runs | met |
 | pm_filter, 7 / 20 / 50 MHz (deg) | ≥ 50 | 71.7 (slow_hot, 50 MHz) | typ 73.2 | met |
@@ -47,7 +47,7 @@ is the worst value over the corners (and seeds) that the row runs.
 | pm_aux, vcm buffer, trim DAC and mixer bias loops (deg) | ≥ 50 | 63.3 (slow_cold, mixer bias loop) | typ 74.5, slow_hot 69.4, fast_cold 76.5, fast_hot 70.9 | met, extracted core |
 | power, LO on, 0.25 Vrms 8.75 MHz tone (mW) | ≤ 30, typ | 28.4 (typ) | slow_cold 20.3, slow_hot 21.1, fast_cold 36.0, fast_hot 36.6 (not bound) | met, extracted core |
 | function_typ, whole modulator's wanted sideband against the mixer input (dB) | ≥ −3, typ | −1.48 (typ) | slow_cold −1.67, slow_hot −2.37, fast_cold −1.20, fast_hot −1.44 (not bound) | met, extracted core |
-| function, whole modulator's image against the wanted sideband (dBc) | ≤ −30 | −41.6 (slow_hot) | typ −49.3, slow_cold −43.8, fast_cold −55.3, fast_hot −51.4 | met, extracted core |
+| function, whole modulator's image against the wanted sideband (dBc) | ≤ −30 | −41.6 (slow_hot) | typ −49.3, slow_cold −43.8, fast_cold −55.3, fast_hot −51.4 | met, extracted core, ideal clock |
 | logic_bench, failures of the logic's bench | 0 | 0 | | met |
 | model_gain, model against transistors, wanted-sideband gain (dB) | ≤ 0.5 | 0.091 (slow_cold) | typ 0.038, slow_hot 0.016, fast_cold 0.019, fast_hot 0.060 | met |
 | aclr_model (stretch), model ACLR with a 10 MHz-wide multitone (dBc) | ≤ −40 | −36.5 (slow_cold) | typ −50.5, slow_hot −44.8, fast_cold −53.5, fast_hot −50.2 | missed at slow_cold (stretch, gates nothing) |
@@ -116,6 +116,12 @@ that day.
 | en | in | LO and mixer enable, low during calibration; low clamps the switch gates to vss |
 | sel2, sel1, sel0 | in | one-hot pole setting: 7, 20, 50 MHz |
 | vdd, vss | supply | 1.08-1.32 V and ground |
+
+Each clock pin must be driven rail to rail from 50 ohm or less with edges of 30 ps or less, as in the
+lo_margin bench; from a weaker driver, such as a kit inv_8 through 50 ohm, the LO does not run at
+slow_cold and slow_hot. The image figures are for an ideal source with 16 ps edges and no skew; the
+drawn clkn input carries more wire capacitance than clkp, so a source's output resistance delays clkn
+and raises the image.
 
 The digital pins swing 0/vdd. The calibration logic (rtl/kalmod_cal.sv) drives the trim, comparator and
 en pins and reads comp. It runs at power-up, after rst_n is released once the supply and bias have

@@ -18,6 +18,9 @@ The mixer is a 25 % duty-cycle passive voltage-sampling mixer of eight NMOS swit
 LO generator forms its four phases from the 2.8 GHz differential clock, and the LO is AC-coupled onto
 a gate bias that tracks a replica threshold above the baseband common mode. The LO generator and the
 mixer (lo_mixer) are drawn in Magic from the kit's device generators and simulated as their extraction.
+The core must be simulated with each device's fingers merged into one ng device, as `make extract`
+writes it. On Magic's per-finger netlist the kit's model gives every finger the whole outer fringe
+capacitance, and the LO phases fail to form at slow_cold and slow_hot.
 
 At power-up a successive-approximation search cancels each path's offset with an 8-bit trim current
 DAC at the TIA input. A comparator with a two-stage preamplifier ahead of a dynamic latch decides, and
@@ -35,15 +38,15 @@ The corners are typ (tt, 27 C, 1.2 V), slow_cold and slow_hot (ss with high R an
 |---|---|---|---|---|---|---|---|
 | CNR at 48 MHz, 20 MHz pole (dBc/Hz) | ≤ -153 | -163.9 | -166.5 | -164.8 | -162.8 | -160.8 | schematic, .noise |
 | wanted-sideband loss, 14 MHz, mixer input to RF (dB) | ≤ 3 at typ | 1.41 | | | | | extracted core |
-| image, same run (dBc) | ≤ -30 | -62.0 | -44.1 | -40.7 | -59.0 | -70.3 | extracted core |
-| image with mismatch, 10 seeds at typ (dBc) | ≤ -30 | -38.9 worst | | | | | extracted core |
+| image, same run (dBc) | ≤ -30 | -62.0 | -44.1 | -40.7 | -59.0 | -70.3 | extracted core, ideal clock |
+| image with mismatch, 10 seeds at typ (dBc) | ≤ -30 | -38.9 worst | | | | | extracted core, ideal clock |
 | baseband IM3, 4 + 5 MHz, 50 MHz pole (dBc) | ≤ -55 | -65.5 | -60.4 | -57.1 | -70.1 | -66.9 | schematic |
 | residual offset after calibration, 20 seeds (mV) | ≤ 2.5 | 1.04 | 1.12 | 1.26 | 0.99 | 1.31 | schematic, logic in the loop |
 | filter loop phase margin, worst setting (deg) | ≥ 50 | 73.2 | 73.3 | 71.7 | 72.5 | 72.5 | schematic |
 | CMFB phase margin, worst setting (deg) | ≥ 50 | 58.0 | 61.5 | 62.1 | 53.9 | 54.7 | schematic |
 | supply power, LO on, 0.25 Vrms tone (mW) | ≤ 30 at typ | 28.4 | 20.3 | 21.1 | 36.0 | 36.6 | extracted core |
 | whole modulator, wanted sideband against the mixer input (dB) | ≥ -3 at typ | -1.48 | -1.67 | -2.37 | -1.20 | -1.44 | extracted core |
-| whole modulator, image (dBc) | ≤ -30 | -49.3 | -43.8 | -41.6 | -55.3 | -51.4 | extracted core |
+| whole modulator, image (dBc) | ≤ -30 | -49.3 | -43.8 | -41.6 | -55.3 | -51.4 | extracted core, ideal clock |
 | other loops' phase margin (deg) | ≥ 50 | 74.5 | 63.3 | 69.4 | 76.5 | 70.9 | extracted core |
 | model against transistors, wanted-sideband gain (dB) | ≤ 0.5 | 0.038 | 0.091 | 0.016 | 0.019 | 0.060 | model and extracted core |
 | model ACLR, 10 MHz multitone (dBc, stretch) | ≤ -40 | -50.5 | -36.5 | -44.8 | -53.5 | -50.2 | model |
@@ -79,6 +82,12 @@ lo_margin holds on its extraction at every corner: four ordered, non-overlapping
 | en | in | LO and mixer enable, low during calibration; low clamps the switch gates to vss |
 | sel2, sel1, sel0 | in | one-hot pole setting: 7, 20, 50 MHz |
 | vdd, vss | supply | 1.08 to 1.32 V and ground |
+
+Each clock pin must be driven rail to rail from 50 ohm or less with edges of 30 ps or less, as in the
+lo_margin bench; from a weaker driver, such as a kit inv_8 through 50 ohm, the LO does not run at
+slow_cold and slow_hot. The image figures are for an ideal source with 16 ps edges and no skew; the
+drawn clkn input carries more wire capacitance than clkp, so a source's output resistance delays clkn
+and raises the image.
 
 The calibration logic (rtl/kalmod_cal.sv) drives the trim, comparator and en pins and reads comp.
 
