@@ -3,16 +3,20 @@ kalmod pm: phase margins of the filter and CMFB loops, loaded -3 dB frequency (r
 .include cells/tilpf.spice
 .include cells/pole.spice
 .include cells/bias.spice
+.include cells/trim_idac.spice
 .include benches/lib/mixer_port.sp
 
 * LOOPS
 * Differential loops by Middlebrook double injection, Tv = -v(a)/v(b) (a the driving side, b the
 * loaded side), Ti = i_return / i_load, T = (Tv Ti - 1) / (Tv + Ti + 2): A3's loop at a3 (SP, C3_x and
 * the Tow-Thomas loop through A2), the multi-feedback loop at the selected nx_x, and A1's and A2's own
-* loops on replicas with tilpf's kit passives. Common-mode loops of A1, A2, A3 (I path) in place: the
-* output CM follows vcm as H = T / (1 + T), so T = H / (1 - H). a3_loop_6mhz_db is |T| at a3 at
-* 6 MHz; rt_path_ohm is |v(ip) - v(in)| / (2 dI) at 10 kHz. kmix is the top of ssb's measured load
-* factor (1.02-1.19).
+* loops on replicas with tilpf's kit passives. The CMFB loop of each of the six op-amps in place, by
+* double injection at the op-amp's probe between its CMFB diode (cmc, driving) and its loads' gates
+* (cmg, loaded), opened one op-amp at a time: Tv = -v(cmc)/v(cmg), Ti = i_return / i_load. The
+* break is inside the CMFB loop, so T holds every common-mode path that closes around it (through R1
+* into A1's inputs, through the Tow-Thomas loop and the mixer port into the other path).
+* a3_loop_6mhz_db is |T| at a3 at 6 MHz; rt_path_ohm is |v(ip) - v(in)| / (2 dI) at 10 kHz. kmix is
+* the top of ssb's measured load factor (1.02-1.19).
 
 * SETTING
 .param pole_mhz=20
@@ -22,18 +26,18 @@ kalmod pm: phase margins of the filter and CMFB loops, loaded -3 dB frequency (r
 .param v7={pole_mhz < 10 ? 1 : 0}
 .param v20={(pole_mhz > 10) && (pole_mhz < 30) ? 1 : 0}
 .param v50={pole_mhz > 30 ? 1 : 0}
-* AC switches of the six runs
-.param va=0 ia=0 vx=0 ix=0 vcmac=0 dacac=0 kmix=1.2
+* AC switches of runs 1 to 5
+.param va=0 ia=0 vx=0 ix=0 dacac=0 kmix=1.2
 
 * SUPPLY, BIAS AND SELECT
-* vcm is the bias cell's, with the common-mode probe in series; the replicas take the trim DACs'
-* 10 uA branches
+* vcm is the bias cell's; the replicas take bench 10 uA currents
 vdd vdd 0 {vdd}
 vbb vbb 0 {vdd}
 ib vbb ibias dc 10u
-xbias ibias vcmb ibi ibq ibr1 ibr2 ib_mx vdd 0 bias
+xbias ibias vcm ibi ibq ibti ibtq ib_mx vdd 0 bias
+ibr1 vbb ibr1 dc 10u
+ibr2 vbb ibr2 dc 10u
 xdmx ib_mx ib_mx 0 0 sg13_lv_nmos w=4u l=2u
-vcm vcm vcmb dc 0 ac {vcmac}
 vs2 sel2 0 {s2}
 vs1 sel1 0 {s1}
 vs0 sel0 0 {s0}
@@ -80,6 +84,12 @@ ip50n 0 tn50n dc 0 ac {ix*v50} 180
 xfq iqp iqn a3qp a3qn n7qp n7qn n20qp n20qn n50qp n50qn sel2 sel1 sel0 vcm ibq vdd 0 tilpf
 xpq a3qp a3qn n7qp n7qn n20qp n20qn n50qp n50qn qp qn sel2 sel1 sel0 vdd 0 pole
 
+* TRIM DACS
+* on the TIA inputs as kalmod has them, at code 128 (a net 11.2 uA out of each input)
+vhi hi 0 {vdd}
+xti hi 0 0 0 0 0 0 0 iip iin ibti vdd 0 trim_idac
+xtq hi 0 0 0 0 0 0 0 iqp iqn ibtq vdd 0 trim_idac
+
 * mixer port equivalent
 xmp ip in qp qn mixer_port k={kmix}
 
@@ -120,9 +130,26 @@ xr2r3p r2bp vcm 0 rppd w=2u l=30.6u
 xr2r3n r2bn vcm 0 rppd w=2u l=30.6u
 
 * OPERATING-POINT GUESSES
-* the replicas' outputs beyond their probes, near vcm at each corner
-.nodeset v(r1bp)={0.585-0.125*vdd} v(r1bn)={0.585-0.125*vdd}
-.nodeset v(r2bp)={0.585-0.125*vdd} v(r2bn)={0.585-0.125*vdd}
+* the trim DACs at code 128: their diodes follow vdd
+.nodeset v(xti.pg)={1.31*vdd-1.06} v(xti.v1)={1.3*vdd-0.88} v(xti.vbp)={1.37*vdd-0.93} v(xti.vr)=0.2
+.nodeset v(xti.vfb)=0.2 v(xti.r1)=0.18 v(xti.kg)=0.29 v(xti.o1)=0.4 v(xti.oa)=0.4 v(xti.otail)=0.72
+.nodeset v(xti.s0)=0.48 v(xti.s1)=0.5 v(xti.s2)=0.53 v(xti.s3)=0.56 v(xti.s4)=0.59 v(xti.s5)=0.63
+.nodeset v(xti.s6)=0.63 v(xti.s7)=0.63 v(xti.d7b)=0 v(xti.d6b)={vdd} v(xti.d5b)={vdd} v(xti.d4b)={vdd}
+.nodeset v(xti.d3b)={vdd} v(xti.d2b)={vdd} v(xti.d1b)={vdd} v(xti.d0b)={vdd}
+.nodeset v(xtq.pg)={1.31*vdd-1.06} v(xtq.v1)={1.3*vdd-0.88} v(xtq.vbp)={1.37*vdd-0.93} v(xtq.vr)=0.2
+.nodeset v(xtq.vfb)=0.2 v(xtq.r1)=0.18 v(xtq.kg)=0.29 v(xtq.o1)=0.4 v(xtq.oa)=0.4 v(xtq.otail)=0.72
+.nodeset v(xtq.s0)=0.48 v(xtq.s1)=0.5 v(xtq.s2)=0.53 v(xtq.s3)=0.56 v(xtq.s4)=0.59 v(xtq.s5)=0.63
+.nodeset v(xtq.s6)=0.63 v(xtq.s7)=0.63 v(xtq.d7b)=0 v(xtq.d6b)={vdd} v(xtq.d5b)={vdd} v(xtq.d4b)={vdd}
+.nodeset v(xtq.d3b)={vdd} v(xtq.d2b)={vdd} v(xtq.d1b)={vdd} v(xtq.d0b)={vdd}
+* the paths beyond A3 and the replicas' outputs beyond their probes, near vcm at each corner (without
+* them the operating point needs gmin stepping at the hot corners, at each of the bench's runs)
+.param vcm0={0.585-0.125*vdd}
+.nodeset v(ta3p)={vcm0} v(ta3n)={vcm0} v(pa3p)={vcm0} v(pa3n)={vcm0} v(ip)={vcm0} v(in)={vcm0}
+.nodeset v(tn7p)={vcm0} v(tn7n)={vcm0} v(tn20p)={vcm0} v(tn20n)={vcm0} v(tn50p)={vcm0} v(tn50n)={vcm0}
+.nodeset v(pn7p)={vcm0} v(pn7n)={vcm0} v(pn20p)={vcm0} v(pn20n)={vcm0} v(pn50p)={vcm0} v(pn50n)={vcm0}
+.nodeset v(a3qp)={vcm0} v(a3qn)={vcm0} v(qp)={vcm0} v(qn)={vcm0}
+.nodeset v(n7qp)={vcm0} v(n7qn)={vcm0} v(n20qp)={vcm0} v(n20qn)={vcm0} v(n50qp)={vcm0} v(n50qn)={vcm0}
+.nodeset v(r1bp)={vcm0} v(r1bn)={vcm0} v(r2bp)={vcm0} v(r2bn)={vcm0}
 
 .control
 set num_threads=1
@@ -161,16 +188,22 @@ alterparam vx=0
 alterparam ix=1
 reset
 ac dec 40 1e4 3e9
-* run 5: vcm reference, common mode
+* run 5: DAC, upper sideband, I and Q
 alterparam ix=0
-alterparam vcmac=1
-reset
-ac dec 40 1e4 3e9
-* run 6: DAC, upper sideband, I and Q
-alterparam vcmac=0
 alterparam dacac=1
 reset
 ac dec 40 1e4 3e9
+* runs 6 to 17: each op-amp's CMFB probe, voltage then current injection
+alterparam dacac=0
+reset
+foreach op xfi.xa1 xfi.xa2 xfi.xa3 xfq.xa1 xfq.xa2 xfq.xa3
+  alter @v.{$op}.vcmb[acmag]=1
+  ac dec 40 1e4 3e9
+  alter @v.{$op}.vcmb[acmag]=0
+  alter @i.{$op}.icmb[acmag]=1
+  ac dec 40 1e4 3e9
+  alter @i.{$op}.icmb[acmag]=0
+end
 
 let ok = 1
 let pmf = 360
@@ -196,19 +229,37 @@ let tv = -(ac1.v(r2ap)-ac1.v(r2an))/(ac1.v(r2bp)-ac1.v(r2bn))
 let ir = ac2.i(vr2p)-ac2.i(vr2n)
 let ti = ir/(2-ir)
 let t_a2 = (tv*ti-1)/(tv+ti+2)
-* --- common-mode loops: T = H / (1 - H) ---
-let h = (ac5.v(xfi.a1p)+ac5.v(xfi.a1n))/2/ac5.v(vcm)
-let t_c1 = h/(1-h)
-let h = (ac5.v(xfi.a2p)+ac5.v(xfi.a2n))/2/ac5.v(vcm)
-let t_c2 = h/(1-h)
-let h = (ac5.v(ta3p)+ac5.v(ta3n))/2/ac5.v(vcm)
-let t_c3 = h/(1-h)
-let hp = ac6.v(ip)-ac6.v(in)
+* --- CMFB loops at the cmc probe: Tv = -v(cmc)/v(cmg), Ti = i_return / (1 - i_return) ---
+let tv = -ac6.v(xfi.xa1.cmc)/ac6.v(xfi.xa1.cmg)
+let ir = ac7.i(v.xfi.xa1.vcmb)
+let ti = ir/(1-ir)
+let t_c1i = (tv*ti-1)/(tv+ti+2)
+let tv = -ac8.v(xfi.xa2.cmc)/ac8.v(xfi.xa2.cmg)
+let ir = ac9.i(v.xfi.xa2.vcmb)
+let ti = ir/(1-ir)
+let t_c2i = (tv*ti-1)/(tv+ti+2)
+let tv = -ac10.v(xfi.xa3.cmc)/ac10.v(xfi.xa3.cmg)
+let ir = ac11.i(v.xfi.xa3.vcmb)
+let ti = ir/(1-ir)
+let t_c3i = (tv*ti-1)/(tv+ti+2)
+let tv = -ac12.v(xfq.xa1.cmc)/ac12.v(xfq.xa1.cmg)
+let ir = ac13.i(v.xfq.xa1.vcmb)
+let ti = ir/(1-ir)
+let t_c1q = (tv*ti-1)/(tv+ti+2)
+let tv = -ac14.v(xfq.xa2.cmc)/ac14.v(xfq.xa2.cmg)
+let ir = ac15.i(v.xfq.xa2.vcmb)
+let ti = ir/(1-ir)
+let t_c2q = (tv*ti-1)/(tv+ti+2)
+let tv = -ac16.v(xfq.xa3.cmc)/ac16.v(xfq.xa3.cmg)
+let ir = ac17.i(v.xfq.xa3.vcmb)
+let ti = ir/(1-ir)
+let t_c3q = (tv*ti-1)/(tv+ti+2)
+let hp = ac5.v(ip)-ac5.v(in)
 
 * margin at every downward crossing of |T| = 1, found by a scan (no meas: it would print)
 let fr = real(frequency)
 let np = length(fr)
-foreach lp t_a3 t_nx t_a1 t_a2 t_c1 t_c2 t_c3
+foreach lp t_a3 t_nx t_a1 t_a2 t_c1i t_c2i t_c3i t_c1q t_c2q t_c3q
   let tdb = db($lp)
   let tph = 180/pi*cph($lp)
   let pmin = 360
@@ -240,7 +291,7 @@ foreach lp t_a3 t_nx t_a1 t_a2 t_c1 t_c2 t_c3
     let ok = 0
   end
   echo "loop $lp crossings $&ncr at $&fcr Hz: margin $&pmin deg"
-  if $lp eq 't_c1' or $lp eq 't_c2' or $lp eq 't_c3'
+  if $lp eq 't_c1i' or $lp eq 't_c2i' or $lp eq 't_c3i' or $lp eq 't_c1q' or $lp eq 't_c2q' or $lp eq 't_c3q'
     if pmin < pmc
       let pmc = pmin
     end

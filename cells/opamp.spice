@@ -13,8 +13,8 @@ xmt tail pb vdd vdd sg13_lv_pmos w={200u*size} l=1u ng={10*size}      ; 100 uA x
 *                                                                      (current kept as the VSD shrinks: CM accuracy)
 xm1 d1 inp tail tail sg13_lv_pmos w={80u*size} l=0.5u ng={8*size}     ; input pair, 0.6 uA/um (gm/Id ~20); L=0.5u for the lower
 xm2 d2 inn tail tail sg13_lv_pmos w={80u*size} l=0.5u ng={8*size}     ;  threshold at a 0.42 V input CM; bulk at source (no body effect)
-xm3 d1 cmc vss vss sg13_lv_nmos w={14u*size} l=1u ng={14*size}       ; load, 70 uA x size (3.5 x xme3), gate from the CMFB amplifier;
-xm4 d2 cmc vss vss sg13_lv_nmos w={14u*size} l=1u ng={14*size}       ;  L=1u: low gm (noise); small gate area keeps the cmc pole fast
+xm3 d1 cmg vss vss sg13_lv_nmos w={14u*size} l=1u ng={14*size}       ; load, 70 uA x size (3.5 x xme3), gate from the CMFB amplifier;
+xm4 d2 cmg vss vss sg13_lv_nmos w={14u*size} l=1u ng={14*size}       ;  L=1u: low gm (noise); small gate area keeps the cmc pole fast
 xmk1 d1 pb vdd vdd sg13_lv_pmos w={40u*size} l=1u ng={2*size}        ; 20 uA x size bleed into d1: if the pair is cut off (input CM
 xmk2 d2 pb vdd vdd sg13_lv_pmos w={40u*size} l=1u ng={2*size}        ;  too high), the CMFB need only cut the loads below it: d1 rises, the
 *                                                                      outputs come down: no latched state at power-up
@@ -50,6 +50,10 @@ xme2 de2 vcm etail etail sg13_lv_pmos w={32u*size} l=0.5u ng={4*size} ;  saturat
 xme3 cmc cmc vss vss sg13_lv_nmos w={4u*size} l=1u ng={4*size}        ; 20 uA x size diode, mirrors to xm3/xm4; its gm over the
 *                                        loads' gate capacitance sets the cmc pole (~200 MHz), above the CM crossover
 xme4 de2 de2 vss vss sg13_lv_nmos w={4u*size} l=1u ng={4*size}        ; balancing diode
+* CMFB loop probe between the diode (cmc, driving side) and the loads' gates (cmg, loaded side): 0 V
+* and 0 A here; the pm bench opens them one op-amp at a time (alter acmag) for double injection.
+vcmb cmg cmc dc 0 ac 0
+icmb 0 cmg dc 0 ac 0
 
 * OPERATING-POINT GUESSES
 * ngspice's gmin and source stepping fail on the whole path from a zero start and from rough guesses;

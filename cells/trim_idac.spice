@@ -87,9 +87,13 @@ xw0p s0 d0b outp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xw0n s0 d0 outn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * COMMON-MODE RETURN
-* 96 units (8.4 uA) sunk from each side, so the filter's inputs see a constant +2.8 uA per side.
+* 256 units (22.4 uA) sunk from each side, the array's whole current, so the filter's inputs see a
+* constant -11.2 uA per side at every code. Through R1 that holds A1's inputs 40-55 mV below where a zero
+* net current would put them (0.37-0.43 V over the corners), so A1's PMOS tail keeps 0.15 V at slow_cold.
+* A tail pushed toward triode by a higher input common mode feeds the output common mode back through
+* R1 positively and erodes A1's CMFB margin (pm bench, cmfb_pm_deg).
 xmk0 kg vbp vdd vdd sg13_lv_pmos w=32u l=8u ng=64          ; 64 units = 5.6 uA into the NMOS diode
 xmk1 kg kg vss vss sg13_lv_nmos w=8u l=2u ng=2             ; NMOS diode, Vov ~0.12 V: sinks need only ~0.2 V
-xmkp outp kg vss vss sg13_lv_nmos w=12u l=2u ng=3          ; 1.5 x: 8.4 uA from outp, own instance
-xmkn outn kg vss vss sg13_lv_nmos w=12u l=2u ng=3          ; 8.4 uA from outn
+xmkp outp kg vss vss sg13_lv_nmos w=32u l=2u ng=8          ; 4 x: 22.4 uA from outp, own instance
+xmkn outn kg vss vss sg13_lv_nmos w=32u l=2u ng=8          ; 22.4 uA from outn
 .ends trim_idac

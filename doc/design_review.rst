@@ -240,6 +240,11 @@ design notes N5, N8). Design runs are `signoff sim` of one bench at one corner.
      - medium
      - the datasheet and README state both conditions
      - none: documents only
+   * - F18
+     - pm inferred CMFB loops from vcm, missing R1's path and the trim DACs; A1 had 39 deg at slow_cold
+     - high
+     - break at cmc by double injection; trim return 22.4 uA (design notes B16)
+     - row pm_cmfb (CI run R8)
    * - M1
      - the mixer's load couples I and Q, so a real first-order pole per path misses the sidebands: at
        8.75 MHz with the 20 MHz pole the upper sideband lies 0.18 dB (typ) and 0.30 dB (slow_hot)

@@ -140,6 +140,31 @@ where the lighter load filters the noise least. From k = 1.2 to 1.02 at each row
 slow_hot +15.7 to +26.1 mV, im3 at slow_hot -57.1 to -58.6 dBc, cnr at fast_cold -162.78 to -162.77 dBc/Hz, pm at
 slow_hot 71.7/62.1 to 71.5/62.1 deg. No row moves across its limit.
 
+**B16. A1's CMFB loop had 39 deg at slow_cold, and the pm bench did not see it.** The pm bench took each
+CMFB loop as T = H / (1 - H), H from vcm to the output common mode. That is the loop gain only if vcm
+enters at the CMFB amplifier alone; it also reaches A1's outputs through A2's common mode and R2, and
+the path through R1 is inside the loop. The bench also left out the trim DACs on the TIA inputs. It
+read 53.9 deg at worst (fast_cold, CI run R6). The bench now breaks each of the six op-amps' CMFB loops
+at a probe between the CMFB diode (cmc) and the loads' gates (cmg), by double injection, with the trim
+DACs at code 128. On the R6 circuit it read A1 39.3 deg at slow_cold at every pole setting (A2 57.4,
+A3 51.2-52.3; typ 60.7 for A1), design runs of `signoff sim signoff/kalmod.toml pm`. Cause: A1's inputs
+sat at 0.493 V at slow_cold (its outputs 0.460 V; the trim DAC's net +2.8 uA per side and the DAC's and
+sinks' errors flow through R1), which left A1's PMOS tail 0.094 V. A rise of the output common mode
+reaches the inputs through R1, cuts the tail current and raises the outputs further. A trial with an
+ideal extra sink on each TIA input read A1 56.5 deg with 10 uA and 60.3 deg with 20 uA. Fix: the trim
+DAC's common-mode return sinks 256 units (22.4 uA) per side instead of 96 (8.4 uA), so the TIA inputs
+see -11.2 uA per side at every code: A1's inputs at 0.433 V and its tail at 0.150 V at slow_cold, A1
+58.3 deg. The least CMFB margin is now A3's, 51.1 deg at slow_cold and 50 MHz (all 15 corner and
+setting runs 51.1 to 57.5 deg). A1's return ratio at 10 kHz stays negative (-3.0 before, -14 after):
+with the loads' gates held, the input common-mode path through R1 has a gain above one even with the
+tail in saturation, so T starts at 180 deg; the closed loop settles (a 2 mV step at cmc: 6 % overshoot
+for A1, 20 % for A3 at slow_cold, 50 MHz). The trim DACs' noise, added to a copy of the cnr deck at
+fast_hot, moves CNR from -160.835 to -160.831 (old return) and -160.830 dBc/Hz (new); the cnr bench
+carries no trim DAC. The finding's A3 figure of 47.2-49.6 deg with the trim DACs was not reproduced:
+this bench reads A3 at 51.1-52.3 deg at slow_cold with them, before the fix and after. The bench's
+17 .ac runs fell back to gmin stepping at the hot corners (3.5 minutes a run) until the path nodes
+beyond A3 got guesses near vcm; a run now takes about 26 s alone.
+
 R_SP of the selected SP7 at slow_cold against the nx level (bench rsp, `signoff sim signoff/kalmod.toml
 rsp --corner slow_cold`, first cut): 0.10 V 0.68 ohm, 0.20 V 0.85, 0.30 V 1.15, 0.40 V 1.79, 0.45 V
 2.43, 0.50 V 3.58, 0.55 V 5.64, 0.60 V 8.55, 0.65 V 9.56, 0.70 V 7.46, 0.80 V 4.40 (rsp_max_ohm 9.56;
