@@ -28,8 +28,8 @@ lo_mixer, the LO generator with the mixer, is drawn by layout/lo_mixer.tcl.
 
 ## Results
 
-Every figure comes from **CI run R6**: `bash .ci/run` (which calls `make test`) in a clean clone of
-commit 652f456 with an empty HOME, started 2026-12-20 16:39 UTC on an 8-core machine with nothing beside
+Every figure comes from **CI run R8**: `bash .ci/run` (which calls `make test`) in a clean clone of
+commit 79c8383 with an empty HOME, started 2026-12-21 03:48 UTC on an 8-core machine with nothing beside
 it. lo_mixer is simulated as its extraction (the merged netlist of `make extract`) and every other block
 as its schematic; the model rows compare the real-number model with the whole path on transistors. Worst
 is the worst value over the corners (and seeds) that the row runs.
@@ -41,19 +41,19 @@ is the worst value over the corners (and seeds) that the row runs.
 | image, same run (dBc) | ≤ −30 | −40.7 (slow_hot) | typ −62.0, slow_cold −44.1, fast_cold −59.0, fast_hot −70.3 | met, extracted core, ideal clock |
 | image_mismatch, 10 seeds at typ (dBc) | ≤ −30 | −38.9 (seed 9) | −52.9 to −39.3 for the other nine | met, extracted core, ideal clock |
 | im3, 4 + 5 MHz, 0.2 V peak each, 50 MHz pole (dBc) | ≤ −55 | −57.1 (slow_hot) | typ −65.5, slow_cold −60.4, fast_cold −70.1, fast_hot −66.9 | met |
-| offset, after calibration with the decision noise, 20 seeds (mV) | ≤ 2.5 | 1.31 (fast_hot, seed 9) | typ 1.04, slow_cold 1.12, slow_hot 1.26, fast_cold 0.99; cal_err 0 on all 100 runs | met |
+| offset, after calibration with the decision noise, 20 seeds (mV) | ≤ 2.5 | 2.15 (fast_cold, seed 17) | typ 1.07, slow_cold 1.15, slow_hot 1.34, fast_hot 1.35; the next worst at fast_cold 1.12; cal_err 0 on all 100 runs | met (seed 17: design notes K28) |
 | pm_filter, 7 / 20 / 50 MHz (deg) | ≥ 50 | 71.7 (slow_hot, 50 MHz) | typ 73.2 | met |
-| pm_cmfb, 7 / 20 / 50 MHz (deg) | ≥ 50 | 53.9 (fast_cold, 50 MHz) | typ 58.0 | met |
-| pm_aux, vcm buffer, trim DAC and mixer bias loops (deg) | ≥ 50 | 63.3 (slow_cold, mixer bias loop) | typ 74.5, slow_hot 69.4, fast_cold 76.5, fast_hot 70.9 | met, extracted core |
-| power, LO on, 0.25 Vrms 8.75 MHz tone (mW) | ≤ 30, typ | 28.4 (typ) | slow_cold 20.3, slow_hot 21.1, fast_cold 36.0, fast_hot 36.6 (not bound) | met, extracted core |
-| function_typ, whole modulator's wanted sideband against the mixer input (dB) | ≥ −3, typ | −1.48 (typ) | slow_cold −1.67, slow_hot −2.37, fast_cold −1.20, fast_hot −1.44 (not bound) | met, extracted core |
-| function, whole modulator's image against the wanted sideband (dBc) | ≤ −30 | −41.6 (slow_hot) | typ −49.3, slow_cold −43.8, fast_cold −55.3, fast_hot −51.4 | met, extracted core, ideal clock |
+| pm_cmfb, each op-amp's CMFB loop broken at its CMFB diode, 7 / 20 / 50 MHz (deg) | ≥ 50 | 51.1 (slow_cold, 50 MHz, A3) | typ 56.4, slow_hot 54.6, fast_cold 53.7, fast_hot 55.5 | met |
+| pm_aux, vcm buffer, trim DAC and mixer bias loops (deg) | ≥ 50 | 62.7 (slow_cold, mixer bias loop) | typ 74.4, slow_hot 69.4, fast_cold 76.5, fast_hot 70.9 | met, extracted core |
+| power, LO on, 0.25 Vrms 8.75 MHz tone (mW) | ≤ 30, typ | 28.4 (typ) | slow_cold 20.4, slow_hot 21.0, fast_cold 36.4, fast_hot 36.6 (not bound) | met, extracted core |
+| function_typ, whole modulator's wanted sideband against the mixer input (dB) | ≥ −3, typ | −1.47 (typ) | slow_cold −1.67, slow_hot −2.36, fast_cold −1.20, fast_hot −1.44 (not bound) | met, extracted core |
+| function, whole modulator's image against the wanted sideband (dBc) | ≤ −30 | −41.8 (slow_hot) | typ −49.9, slow_cold −44.7, fast_cold −55.1, fast_hot −52.7 | met, extracted core, ideal clock |
 | logic_bench, failures of the logic's bench | 0 | 0 | | met |
-| model_gain, model against transistors, wanted-sideband gain (dB) | ≤ 0.5 | 0.091 (slow_cold) | typ 0.038, slow_hot 0.016, fast_cold 0.019, fast_hot 0.060 | met |
+| model_gain, model against transistors, wanted-sideband gain (dB) | ≤ 0.5 | 0.081 (slow_cold) | typ 0.045, slow_hot 0.007, fast_cold 0.030, fast_hot 0.081 | met |
 | aclr_model (stretch), model ACLR with a 10 MHz-wide multitone (dBc) | ≤ −40 | −36.5 (slow_cold) | typ −50.5, slow_hot −44.8, fast_cold −53.5, fast_hot −50.2 | missed at slow_cold (stretch, gates nothing) |
 | flow_setup, flow_hold, the routed logic's slack at slow and fast, 5 % derate (ns) | ≥ 0 | setup 14.156, hold 0.120 | | met |
 | flow_drc, the kit's KLayout DRC on the routed logic | 0 | 0 | | met |
-| model_range (project row), the model's residual with offsets at the range ends (mV) | ≤ 2.5 | 0.72 (slow_hot) | typ 0.02, slow_cold 0.39, fast_cold 0.53, fast_hot 0.65 | met |
+| model_range (project row), the model's residual with offsets at the range ends (mV) | ≤ 2.5 | 0.78 (fast_hot) | typ 0.05, slow_cold 0.35, slow_hot 0.64, fast_cold 0.62 | met |
 | a3_window_7mhz (project row), A3's window margin at the 7 MHz setting (mV) | ≥ 0 | 9.7 (slow_cold) | typ 25.0, slow_hot 15.7, fast_cold 29.3, fast_hot 25.1 | met |
 | cmp_threshold (project row), comparator threshold at the cal bench's tolerance against a tight reference (mV) | ≤ 0.1 | 0.033 (fast_hot) | typ 0.023, slow_cold 0.014, slow_hot 0.014, fast_cold 0.005 | met |
 | lo_margin (project row), four 25 % phases from 3.08 GHz | phase_ok = 1 | 1 at every corner | | met, extracted core |
@@ -61,7 +61,7 @@ is the worst value over the corners (and seeds) that the row runs.
 | mixer_vgs_max (project row), largest mixer-device VGS/VGD (V) | ≤ 1.5 | 1.396 (fast_cold) | typ 1.283 | met, extracted core |
 
 The drawn core, lo_mixer, is 62,309 um2 (347.0 x 179.6 um; doc/lo_mixer_layout.png). Its own sign-off run
-(signoff/lo_mixer.toml, in R6) passes DRC with no error, LVS (a match of the merged extraction and of
+(signoff/lo_mixer.toml, in R8) passes DRC with no error, LVS (a match of the merged extraction and of
 Magic's own), the pex check and sideband_loss, and its planted layout fault is caught by LVS: SIGNOFF
 PASS. The modulator's run ends SIGNOFF PASS too: every row is met, and its three planted faults (a CMFB
 lead capacitor, the logic's half LSB and the trim DAC's replica resistor) are caught. signoff labels the
@@ -91,6 +91,7 @@ were repeated at reltol 5e-4 after "timestep too small" (design notes K22, K27).
 | CI run R5 (00b5f85, nothing beside it) | 184 | 25.4 min | power at fast_cold, 439 s |
 | CI run R6 (652f456, nothing beside it, with the model and the flow) | 278 | 39.9 min | model at fast_cold, 699 s |
 | CI run R7 (19377d8, a fresh clone in a temporary folder with no ../shared, so no lock compared) | 243 | 34.1 min | |
+| CI run R8 (79c8383, nothing beside it, pm breaking each CMFB loop) | 171 | 25.5 min | model at fast_cold, about 465 s |
 
 R5, without the model and the flow, is within the budget of 240 core-minutes and 30 minutes on 8 cores.
 Its sum of run times was cal 116 minutes (100 runs, 137 s the longest), power 27, ssb 22, lo_margin 5,
@@ -98,9 +99,10 @@ cmpth 4, pm 4, im3 3 and the rest 4. The cuts are in design notes K27 (cal) and 
 lo_margin). R6 adds the model bench (44 minutes over five runs), the flow (4.7) and modelrange (1). It is
 within the 280 core-minutes that the model's step allows, but over its 35 minutes (open, design notes
 N9). Its cal runs took 156 minutes against R5's 116 with the same settings (the deck only added a trace
-file), about a third longer a run. R7, on the final commit, gave the same verdicts (SIGNOFF PASS for both
+file), about a third longer a run. R7, on commit 19377d8, gave the same verdicts (SIGNOFF PASS for both
 configurations) in 34.1 minutes and 243 core-minutes, so the wall time depends on the machine's speed
-that day.
+that day. R8 ran the same benches, with pm's twelve more .ac runs (7.7 minutes over its 15 runs against
+4 in R5), in 25.5 minutes and 171 core-minutes; its cal runs took 75 minutes in all, half of R6's.
 
 ## Pins
 

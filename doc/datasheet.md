@@ -28,7 +28,7 @@ its offset cancels between a normal and a swapped pass.
 
 ## Performance
 
-Figures come from CI run R6 (`bash .ci/run` on a clean clone of commit 652f456, 2026-12-20 16:39 UTC),
+Figures come from CI run R8 (`bash .ci/run` on a clean clone of commit 79c8383, 2026-12-21 03:48 UTC),
 with lo_mixer as its extraction and every other block as its schematic, unless another run is named.
 Its verdict is SIGNOFF PASS.
 The corners are typ (tt, 27 C, 1.2 V), slow_cold and slow_hot (ss with high R and C, -40 and 105 C,
@@ -41,16 +41,16 @@ The corners are typ (tt, 27 C, 1.2 V), slow_cold and slow_hot (ss with high R an
 | image, same run (dBc) | ≤ -30 | -62.0 | -44.1 | -40.7 | -59.0 | -70.3 | extracted core, ideal clock |
 | image with mismatch, 10 seeds at typ (dBc) | ≤ -30 | -38.9 worst | | | | | extracted core, ideal clock |
 | baseband IM3, 4 + 5 MHz, 50 MHz pole (dBc) | ≤ -55 | -65.5 | -60.4 | -57.1 | -70.1 | -66.9 | schematic |
-| residual offset after calibration, 20 seeds (mV) | ≤ 2.5 | 1.04 | 1.12 | 1.26 | 0.99 | 1.31 | schematic, logic in the loop |
-| filter loop phase margin, worst setting (deg) | ≥ 50 | 73.2 | 73.3 | 71.7 | 72.5 | 72.5 | schematic |
-| CMFB phase margin, worst setting (deg) | ≥ 50 | 58.0 | 61.5 | 62.1 | 53.9 | 54.7 | schematic |
-| supply power, LO on, 0.25 Vrms tone (mW) | ≤ 30 at typ | 28.4 | 20.3 | 21.1 | 36.0 | 36.6 | extracted core |
-| whole modulator, wanted sideband against the mixer input (dB) | ≥ -3 at typ | -1.48 | -1.67 | -2.37 | -1.20 | -1.44 | extracted core |
-| whole modulator, image (dBc) | ≤ -30 | -49.3 | -43.8 | -41.6 | -55.3 | -51.4 | extracted core, ideal clock |
-| other loops' phase margin (deg) | ≥ 50 | 74.5 | 63.3 | 69.4 | 76.5 | 70.9 | extracted core |
-| model against transistors, wanted-sideband gain (dB) | ≤ 0.5 | 0.038 | 0.091 | 0.016 | 0.019 | 0.060 | model and extracted core |
+| residual offset after calibration, 20 seeds (mV) | ≤ 2.5 | 1.07 | 1.15 | 1.34 | 2.15 | 1.35 | schematic, logic in the loop |
+| filter loop phase margin, worst setting (deg) | ≥ 50 | 73.2 | 73.3 | 71.7 | 72.3 | 72.5 | schematic |
+| CMFB phase margin, each op-amp's loop broken at its CMFB diode, worst setting (deg) | ≥ 50 | 56.4 | 51.1 | 54.6 | 53.7 | 55.5 | schematic |
+| supply power, LO on, 0.25 Vrms tone (mW) | ≤ 30 at typ | 28.4 | 20.4 | 21.0 | 36.4 | 36.6 | extracted core |
+| whole modulator, wanted sideband against the mixer input (dB) | ≥ -3 at typ | -1.47 | -1.67 | -2.36 | -1.20 | -1.44 | extracted core |
+| whole modulator, image (dBc) | ≤ -30 | -49.9 | -44.7 | -41.8 | -55.1 | -52.7 | extracted core, ideal clock |
+| other loops' phase margin (deg) | ≥ 50 | 74.4 | 62.7 | 69.4 | 76.5 | 70.9 | extracted core |
+| model against transistors, wanted-sideband gain (dB) | ≤ 0.5 | 0.045 | 0.081 | 0.007 | 0.030 | 0.081 | model and extracted core |
 | model ACLR, 10 MHz multitone (dBc, stretch) | ≤ -40 | -50.5 | -36.5 | -44.8 | -53.5 | -50.2 | model |
-| model residual, offsets at the range ends (mV) | ≤ 2.5 | 0.02 | 0.39 | 0.72 | 0.53 | 0.65 | model |
+| model residual, offsets at the range ends (mV) | ≤ 2.5 | 0.05 | 0.35 | 0.64 | 0.62 | 0.78 | model |
 | A3's class-AB window margin, 7 MHz setting (mV) | ≥ 0 | 25.0 | 9.7 | 15.7 | 29.3 | 25.1 | schematic |
 | comparator threshold at the cal bench's tolerance (mV) | ≤ 0.1 | 0.023 | 0.014 | 0.014 | 0.005 | 0.033 | schematic |
 | output common mode after power-up (mV) | ≤ 50 | 9.0 | 12.7 | 10.6 | 12.0 | 7.1 | schematic |
@@ -59,7 +59,10 @@ The corners are typ (tt, 27 C, 1.2 V), slow_cold and slow_hot (ss with high R an
 
 Power, gain and image at the corners other than typ are printed but not bound by the specification.
 ssb and power read half a tone period, so the image at the slow corners takes in the end of the
-core's start and reads high (design notes N7). The model's ACLR misses its stretch limit at slow_cold,
+core's start and reads high (design notes N7). The offset's 2.15 mV at fast_cold is one seed (17) of
+twenty; the next is 1.12 mV. In that run the comparator's normal and swapped Q thresholds centred 1.7 mV
+below zero, where the same seed with the trim DAC's earlier return centred them within 0.3 mV; why is
+open (design notes K28). The model's ACLR misses its stretch limit at slow_cold,
 where the path's two-tone products are lopsided and one odd term stands in for them (design notes E9).
 The slack and DRC figures are the routed logic's (kalmod_logic, 194 x 194 um in design run flow2, the kit's stock
 flow); the hold slack is the fast corner's.

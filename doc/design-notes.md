@@ -688,6 +688,20 @@ settings. With it, twenty fast_cold seeds gave the codes and residuals of R3 (wo
 against 0.993), with no retry, 72 s a run with seven other runs beside it (R4: 124 s); fast_hot and
 slow_hot below. The retry ladder goes to 3 ns and reltol 5e-4, then to Gear at reltol 1e-4.
 
+**K28. One seed's residual rose to 2.15 mV after the trim DAC's return changed** (CI run R8, fast_cold seed
+17; the other 99 runs 1.35 mV at most; R6's worst was 1.31). Its Q path ended at code 128 with
+-1.72 mV, after a retry at 3 ns and reltol 5e-4 (the first try stopped on a "Timestep too small" at
+xcmp.selqb). Design runs of that seed's deck: the new circuit at 1e-3 and 6 ns stops the same way; at
+5e-4 and 3 ns it repeats -1.72 mV. With the earlier return (96 units) the same seed ends at code 133
+with +0.25 mV at both settings. The decisions, read at each strobe: in the new run Q's normal threshold
+lay between -0.27 and +1.24 mV and its swapped one between -4.83 and -3.35 mV (that search came up
+from code 64 with five decisions the same way in a row), so the two centre near -1.8 mV; in the earlier circuit they lay between +0.99 and +2.44 and between -2.06 and
+-0.54 mV, centred within 0.3 mV. The comparator and its mismatch draws are the same in both; the
+paths' offsets differ (the larger return sinks draw their own mismatch), and with them the inputs and
+the order of decisions. The cmp_threshold row checks one pattern (Q after an opposite I decision) with
+no mismatch. Open: how the threshold depends on the decisions before it and on mismatch; the row holds
+(2.15 mV against 2.5) with less margin than the plan's 1.7 mV budget.
+
 ## Sign-off runs
 
 **N1. The power bench timed out in run R2a.** Each of its five runs takes 152-291 s alone, but in R2a the machine
@@ -771,6 +785,12 @@ simulations: its core block run (about 90 s) is ssb's at 14 MHz, and its referen
 power's circuit and tone. CI run R7 (a fresh clone of 19377d8 in a temporary folder, 17:22 UTC, nothing
 beside it) took 243 core-minutes and 34.1 minutes with the same benches, SIGNOFF PASS for both
 configurations, so the run sits near the 35 minutes and moves with the machine's speed.
+
+**N10. CI run R8** (79c8383, a clean clone with nothing beside it, 2026-12-21 03:48 UTC): 171 core-minutes and
+25.5 minutes for `make test`, SIGNOFF PASS for both configurations. pm's break inside each CMFB loop adds
+twelve .ac runs to each of its 15 runs: 7.7 minutes in all (about 4 before). Run times read from the run
+folders' file times: cal 75 minutes over 100 runs (122 s the longest), model 30 (fast_cold about 465 s),
+power 22, ssb 14, pm 7.7, and the rest 13.
 
 ## Calibration logic: flow and reset test
 
