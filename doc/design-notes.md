@@ -591,6 +591,11 @@ crossed_corners). Next: the new cell's start-up time at slow_cold, then the cal 
   slow_mos_fast_rc (gmin and source stepping failed and the transient operating point hung). Fix: guesses from
   the slow_cold state; the operating point then converges directly at all eleven corners.
 
+**X5. pm at the six crossings after B16** (design run on 2026-12-21 of the bench that breaks each CMFB loop
+at its diode, with the trim DAC's 22.4 uA return, the same scratch corners, all three settings): CMFB 52.1 deg
+at worst (slow_mos_fast_rc, 50 MHz), 54.6 to 60.1 deg at the other five; filter 70.5 deg at worst
+(slow_mos_fast_rc). Every loop holds.
+
 ## Calibration (second cut: preamplifier, power-up ramp, decision noise)
 
 Figures in this section come from design runs of 2026-12-20 (`signoff sim` with a scratch configuration holding
