@@ -14,7 +14,11 @@ kalmod pm: phase margins of the filter and CMFB loops, loaded -3 dB frequency (r
 * double injection at the op-amp's probe between its CMFB diode (cmc, driving) and its loads' gates
 * (cmg, loaded), opened one op-amp at a time: Tv = -v(cmc)/v(cmg), Ti = i_return / i_load. The
 * break is inside the CMFB loop, so T holds every common-mode path that closes around it (through R1
-* into A1's inputs, through the Tow-Thomas loop and the mixer port into the other path).
+* into A1's inputs, through the Tow-Thomas loop and the mixer port into the other path). A1's T starts
+* near 180 deg (about -14 at 10 kHz at slow_cold): with the loads' gates held, its input common-mode
+* path through R1 has a gain above one, so the loop opened at cmc has a right-half-plane pole. The
+* margin, 180 + phase(T) at the crossing, is then the angle between the crossing and -1 (design notes
+* B16: a 2 mV step at cmc overshoots 6 % at slow_cold).
 * a3_loop_6mhz_db is |T| at a3 at 6 MHz; rt_path_ohm is |v(ip) - v(in)| / (2 dI) at 10 kHz. kmix is
 * the top of ssb's measured load factor (1.02-1.19).
 
@@ -108,6 +112,9 @@ xr1r2p r1bn vcm 0 rppd w=2u l=30.6u
 xr1r2n r1bp vcm 0 rppd w=2u l=30.6u
 rr1dp r1ip ret 50k
 rr1dn r1in ret 50k
+* The replica's inputs carry no DC current, so they sit near vcm, where A1's in place sit 9-49 mV
+* lower (the trim DAC's return and the DAC's and sinks' errors). Drawing 11.2 uA from each replica
+* input moved its margin by 0.3 deg at most (design run, 2026-12-21).
 cr1dp r1ip 0 0.7p
 cr1dn r1in 0 0.7p
 

@@ -61,8 +61,8 @@ Power, gain and image at the corners other than typ are printed but not bound by
 ssb and power read half a tone period, so the image at the slow corners takes in the end of the
 core's start and reads high (design notes N7). The offset's 2.15 mV at fast_cold is one seed (17) of
 twenty; the next is 1.12 mV. In that run the comparator's normal and swapped Q thresholds centred 1.8 mV
-below zero, where the same seed with the trim DAC's earlier return centred them within 0.3 mV; why is
-open (design notes K28). The model's ACLR misses its stretch limit at slow_cold,
+below zero, where a design run of the same seed with the trim DAC's earlier return centred them within
+0.3 mV; why is open (design notes K28). The model's ACLR misses its stretch limit at slow_cold,
 where the path's two-tone products are lopsided and one odd term stands in for them (design notes E9).
 The slack and DRC figures are the routed logic's (kalmod_logic, 194 x 194 um in design run flow2, the kit's stock
 flow); the hold slack is the fast corner's.
