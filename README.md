@@ -70,17 +70,18 @@ still lists parts of the specification not built yet (the model's long records a
 the running mixer) and the crossed corners.
 
 ssb and power read half a tone period (design notes N7). At slow_hot that read takes in more of the
-core's start than a whole period did, so the image there reads −40.7 dBc (ssb) and −41.6 dBc (function)
+core's start than a whole period did, so the image there reads −40.7 dBc (ssb) and −41.8 dBc (function)
 against −48.8 and −49.9 over a whole period in run S1 of the previous README; the figures read high.
 
 The whole modulator at typ (bench power) takes the 8.75 MHz bench DAC tone at 57.3 % of full scale to
 the mixer input and to the upper sideband at 1.40875 GHz, with the LO from the 2.8 GHz clock: wanted
-sideband −1.48 dB against the mixer input and image −49.3 dBc, with the trim codes at mid-scale.
+sideband −1.47 dB against the mixer input and image −49.9 dBc, with the trim codes at mid-scale.
 
 The calibration (bench cal) starts from a supply and bias ramp, releases rst_n at 0.8 us and reads the
 residual in the cal_meas window. Its decision noise is 0.20 to 0.32 mV rms over the corners, and
-offset_mv adds 3 sigma / sqrt(2) of it to the residual. Two of the 100 runs (slow_cold seeds 4 and 20)
-were repeated at reltol 5e-4 after "timestep too small" (design notes K22, K27).
+offset_mv adds 3 sigma / sqrt(2) of it to the residual. Three of the 100 runs (typ seed 4, slow_cold
+seed 4 and fast_cold seed 17) were repeated at reltol 5e-4 after "timestep too small" (design notes K22,
+K27, K28).
 
 ### Run cost
 
