@@ -93,6 +93,7 @@ K27, K28).
 | CI run R6 (652f456, nothing beside it, with the model and the flow) | 278 | 39.9 min | model at fast_cold, 699 s |
 | CI run R7 (19377d8, a fresh clone in a temporary folder with no ../shared, so no lock compared) | 243 | 34.1 min | |
 | CI run R8 (79c8383, nothing beside it, pm breaking each CMFB loop) | 171 | 25.5 min | model at fast_cold, about 465 s |
+| CI run R9 (ec93003, a fresh clone in a temporary folder with no ../shared, so no lock compared) | 187 | 27.1 min | |
 
 R5, without the model and the flow, is within the budget of 240 core-minutes and 30 minutes on 8 cores.
 Its sum of run times was cal 116 minutes (100 runs, 137 s the longest), power 27, ssb 22, lo_margin 5,
@@ -104,6 +105,8 @@ file), about a third longer a run. R7, on commit 19377d8, gave the same verdicts
 configurations) in 34.1 minutes and 243 core-minutes, so the wall time depends on the machine's speed
 that day. R8 ran the same benches, with pm's twelve more .ac runs (7.7 minutes over its 15 runs against
 4 in R5), in 25.5 minutes and 171 core-minutes; its cal runs took 75 minutes in all, half of R6's.
+R9, on commit ec93003, printed every row's figures as R8 did, to the digit, and ended SIGNOFF PASS for both
+configurations.
 
 ## Pins
 
